@@ -1,0 +1,97 @@
+Gyrerail loop DC transfer at -0.5, 0 and +0.5 FS
+.include $ROOT/netlist/gyrerail.spice
+.include $ROOT/netlist/core.spice
+
+.param period=15.625n edge=0.1n clock_delay=1n reset_clocks=16 counted=256
+.param release={clock_delay + reset_clocks*period + period/2}
+.param first_count={release + period/2 + edge/2}
+.param stop_time={first_count + (counted - 1)*period + period/4}
+.csparam period={period} counted={counted} first_count={first_count} stop_time={stop_time}
+
+* supply and reference
+vdd vdd 0 {vdd}
+vref_source vref_drive 0 0.9
+rref_source vref_drive vref 5k
+
+* input from 1 kOhm differential at 0.9 V common mode
+vinp inp_drive 0 dc 0.9
+vinn inn_drive 0 dc 0.9
+rinp inp_drive inp 500
+rinn inn_drive inn 500
+
+* clock and reset from buffer-like sources
+vclk clk_drive 0 pulse(0 {vdd} {clock_delay} {edge} {edge} {period/2-edge} {period})
+rclk clk_drive clk 50
+vrst rst_drive 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0)
+rrst rst_drive rst 50
+
+xdut inp inn clk rst vref q vdd 0 gyrerail
+cq q 0 20f
+
+.save v(q) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.vcm) i(vdd)
+
+.control
+let vdd_now = @vdd[dc]
+let t_first = first_count
+let t_last = first_count + (counted - 1)*period
+let inputs = vector(3)
+let inputs[0] = -0.15
+let inputs[1] = 0
+let inputs[2] = 0.15
+let means = vector(3)
+let powers = vector(3)
+let swings = vector(3)
+let run = 0
+
+while run < 3
+  let vin = inputs[run]
+  let vp = 0.9 + vin/2
+  let vn = 0.9 - vin/2
+  alter vinp dc = $&vp
+  alter vinn dc = $&vn
+  tran 0.1n $&stop_time 0 0.1n
+
+  * count the bits at the rising edges after the reset release
+  let ones = 0
+  let k = 0
+  while k < counted
+    let tk = t_first + k*period
+    meas tran qk find v(q) at=$&tk
+    if qk > vdd_now/2
+      let ones = ones + 1
+    end
+    let k = k + 1
+  end
+  let means[run] = (2*ones - counted)/counted
+
+  * converting power and the peak first-integrator swing
+  meas tran supply_current avg i(vdd) from=$&t_first to=$&t_last
+  let powers[run] = -supply_current*vdd_now*1000
+  let dev_p = abs(v(xdut.o1p) - v(xdut.vcm))
+  let dev_n = abs(v(xdut.o1n) - v(xdut.vcm))
+  meas tran peak_p max dev_p from=$&t_first to=$&t_last
+  meas tran peak_n max dev_n from=$&t_first to=$&t_last
+  let swings[run] = max(peak_p, peak_n)
+  let run = run + 1
+end
+
+* report
+let ideal = inputs/0.3
+let errors = abs(means - ideal)*100
+let error_pct_fs = vecmax(errors)
+let power_mw = mean(powers)
+let o1_peak_mv = vecmax(swings)*1000
+let mean_low = means[0]
+let mean_zero = means[1]
+let mean_high = means[2]
+let clocks = 3*stop_time/period
+echo "mean_minus_half = $&mean_low"
+echo "mean_zero = $&mean_zero"
+echo "mean_plus_half = $&mean_high"
+echo "error_pct_fs = $&error_pct_fs"
+echo "power_mw = $&power_mw"
+echo "o1_peak_swing_mv = $&o1_peak_mv"
+echo "clocks_simulated = $&clocks"
+rusage time
+.endc
+.end

@@ -1,0 +1,53 @@
+* Bias and references
+.subckt bias vref ibias_gm ibias_int1 ibias_int2 ibias_dac vcm vsw vdd vss
+
+* amplifier tails, independent of the loop they serve
+* Their current comes from vdd through a resistor so that no zero-current state exists.
+Xrstart vdd ntail vss sky130_fd_pr__res_high_po w=0.35 l=299 $ 300 kOhm, about 4 uA at 1.8 V
+Xmtail_diode ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, for a steady mirror
+Xmtail_ref sref ntail vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the diode, 2 uA
+Xmtail_sw ssw ntail vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the diode, 2 uA
+
+* reference amplifier, vref forced onto Rb
+Xmref_a pgate vref sref vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, 0.45 V tail headroom
+Xmref_b mref_load feedback sref vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches Xmref_a
+Xpref_load mref_load mref_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, low offset
+Xpref_out pgate mref_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches Xpref_load
+
+* master current vref/Rb
+Xpmaster feedback pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA, gate within the amplifier's range at every corner
+XRb feedback vss vss sky130_fd_pr__res_high_po w=1.41 l=192.93 $ 45 kOhm, same width as Rs and Rz so full scale tracks
+XCcomp_ref1 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF, with the next one the dominant pole
+XCcomp_ref2 pgate vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF
+Cw_feedback feedback vss 20f $ wire load estimate
+
+* mirror outputs
+Xpout_gm ibias_gm pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA, equal to the master
+Xpout_int1 ibias_int1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA
+Xpout_int2 ibias_int2 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA
+Xpout_dac ibias_dac pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA, sets Idac and so full scale
+Xpout_cm vcm pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA into Rcm
+Cw_ibias_gm ibias_gm vss 20f $ wire load estimate
+Cw_ibias_int1 ibias_int1 vss 30f $ wire load estimate
+Cw_ibias_int2 ibias_int2 vss 30f $ wire load estimate
+Cw_ibias_dac ibias_dac vss 30f $ wire load estimate
+
+* common-mode reference, 11/9 of vref
+XRcm vcm vss vss sky130_fd_pr__res_high_po w=1.41 l=481 $ about 111 kOhm, 1.1 V at 10 uA after the mirror error
+Xcm_decap vss vcm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.9 pF, absorbs CMFB kickback
+Cw_vcm vcm vss 50f $ wire load estimate
+
+* switch-driver rail regulator, 1.5 times vref
+Xmsw_a swgate vref ssw vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, 0.45 V tail headroom
+Xmsw_b msw_load swsense ssw vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches Xmsw_a
+Xpsw_load msw_load msw_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, low offset
+Xpsw_out swgate msw_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches Xpsw_load
+Xpsw_pass vsw swgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 55 uA with 0.27 V across it at 1.62 V
+XRsw_top vsw swsense vss sky130_fd_pr__res_high_po w=1.41 l=127.9 $ 30 kOhm
+XRsw_bottom swsense vss vss sky130_fd_pr__res_high_po w=1.41 l=257.96 $ 60 kOhm, 15 uA minimum load
+XCcomp_sw vsw swgate sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF Miller capacitor, splits the poles
+Xsw_decap1 vss vsw vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 3.5 pF, holds the rail through each driver edge
+Xsw_decap2 vss vsw vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 3.5 pF
+Cw_vsw vsw vss 50f $ wire load estimate
+
+.ends bias
