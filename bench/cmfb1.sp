@@ -1,4 +1,4 @@
-* CMFB1 loop gain
+Gyrerail first integrator common-mode loop, phase margin
 
 * power and references
 Vdd vdd 0 {vdd}
@@ -8,10 +8,6 @@ Rref_source vref_drive vref 5k
 Vrst rst 0 0
 Xbias vref ibias_gm ibias_int1 ibias_int2 ibias_dac vcm vsw vdd vss bias
 
-* stand in for the other bias loads
-Vint2_sense ibias_int2 0 0.6
-Vdac_sense ibias_dac 0 0.6
-Rvsw vsw 0 20k
 
 * drive the input at 0.9 V from 500 Ohm per side
 Vin in 0 0.9
@@ -21,12 +17,10 @@ Rinn in inn 500
 Xgm inp inn o1p o1n ibias_gm vdd vss gm_input
 Xint o1p o1n rst vcm ibias_int1 vdd vss integrator1
 
-* load o1 with the DAC in its split phase
-* The stand-in mirrors ibias_dac by 5.5 per side, 110 uA at tt, as the DAC does when split.
-Fdacp o1p vss Vdac_sense 5.5
-Fdacn o1n vss Vdac_sense 5.5
-Rdacp o1p vss 1meg
-Rdacn o1n vss 1meg
+* load o1 with the second integrator and with the DAC held in its split phase
+Xint2 o1p o1n o2p o2n rst vcm ibias_int2 vdd vss integrator2
+Lhold2 o2p o2n 1e9
+Xdac o1p o1n vsw vss vss vsw ibias_dac vdd vss dac
 
 * inject a test current into vcm
 Itest 0 vcm dc 0 ac 1u
@@ -53,6 +47,7 @@ let phase_margin_deg = 180 + phase_at_unity
 let unity_gain_mhz = unity_hz / 1e6
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "unity_gain_mhz = $&unity_gain_mhz"
+rusage time
 .endc
 
 .end

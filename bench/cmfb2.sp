@@ -1,4 +1,4 @@
-* Second integrator common-mode loop
+Gyrerail second integrator common-mode loop, phase margin
 .include $ROOT/netlist/core.spice
 
 * Supply, bias and inputs at the o1 common mode
@@ -52,5 +52,6 @@ if ugf > 0 & phase < 360
 else
   echo "error: no unity-gain crossing found"
 end
+rusage time
 .endc
 .end

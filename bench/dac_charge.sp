@@ -1,4 +1,4 @@
-* DAC charge against latch overdrive
+Gyrerail DAC charge against latch overdrive
 .include $ROOT/netlist/core.spice
 
 .param vx=0 vzero=-50m
@@ -9,15 +9,10 @@ Vclk clksrc 0 pulse(0 {vdd} 1n 100p 100p 7.7125n 15.625n)
 Rclk clksrc clk 50
 Vrst rst 0 pwl(0 {vdd} 12.6n {vdd} 12.7n 0)
 
-* Bias currents and the switch rail
-* The vsw source follows a replica switch (Idac/2 with its source at 0.5 V), as the bias block will.
-Ibias 0 ibias 20u
-Vrep vrep 0 {vdd}
-Irep vrep rgate 110u
-Xrep rgate rgate rsrc 0 sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
-Vrsrc rsrc 0 0.5
-Erep vswsrc 0 rgate 0 1
-Rsw vswsrc vsw 200
+* Bias block with its reference
+Vref_source vref_drive 0 0.9
+Rref_source vref_drive vref 5k
+Xbias vref ibias_gm ibias_int1 ibias_int2 ibias vcm vsw vdd 0 bias
 
 * DAC outputs held at the o1 common mode
 Vdacp dacp 0 1.1
@@ -229,6 +224,6 @@ if fail = 0
 else
   echo "error: a measurement failed, no figures printed"
 end
-rusage cputime
+rusage time
 .endc
 .end

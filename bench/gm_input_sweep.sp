@@ -1,4 +1,4 @@
-* gm_input DC sweep
+Gyrerail input transconductor DC sweep
 
 * power and bias
 Vdd vdd 0 {vdd}
@@ -6,8 +6,8 @@ Vss vss 0 0
 Vref ref 0 0.9
 XRb ref rbsense vss sky130_fd_pr__res_high_po w=1.41 l=192.93
 Vrb rbsense 0 0
-* Feed ibias as vref/Rb through a poly resistor, so that it tracks Rs as the bias block will.
-Fbias vdd ibias Vrb 1
+* Feed ibias as twice vref/Rb through a poly resistor, so that it tracks Rs as the bias block will.
+Fbias vdd ibias Vrb 2
 
 * drive the input at 0.9 V common mode
 Vcm cm 0 0.9
@@ -106,6 +106,7 @@ echo "gm_us = $&gm_us"
 echo "least_tail_vds = $&tailmin"
 echo "least_input_vds_margin = $&marginmin"
 echo "gm_spread_pct = $&gm_spread_pct"
+rusage time
 .endc
 
 .end

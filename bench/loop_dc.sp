@@ -28,7 +28,16 @@ rrst rst_drive rst 50
 xdut inp inn clk rst vref q vdd 0 gyrerail
 cq q 0 20f
 
+* Gear integration keeps the DAC charge exact at 0.5 ns steps, where the trapezoidal rule rings.
+* A looser truncation tolerance and the KLU solver keep the run within its CPU budget, the first at
+* about 0.5% of charge. KLU is used in transients only, because it breaks .noise.
+.option method=gear trtol=12 klu
+
 .save v(q) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.vcm) i(vdd)
+.save @m.xdut.xint1.xmloadp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xint1.xmloadp.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xdut.xint1.xmloadn.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xint1.xmloadn.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xdut.xgm.xmbleedp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xgm.xmbleedp.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xdut.xgm.xmbleedn.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xgm.xmbleedn.msky130_fd_pr__pfet_01v8[vdsat]
 
 .control
 let vdd_now = @vdd[dc]
@@ -41,6 +50,7 @@ let inputs[2] = 0.15
 let means = vector(3)
 let powers = vector(3)
 let swings = vector(3)
+let margins = vector(3)
 let run = 0
 
 while run < 3
@@ -49,7 +59,7 @@ while run < 3
   let vn = 0.9 - vin/2
   alter vinp dc = $&vp
   alter vinn dc = $&vn
-  tran 0.1n $&stop_time 0 0.1n
+  tran 0.5n $&stop_time 0 0.5n
 
   * count the bits at the rising edges after the reset release
   let ones = 0
@@ -72,6 +82,17 @@ while run < 3
   meas tran peak_p max dev_p from=$&t_first to=$&t_last
   meas tran peak_n max dev_n from=$&t_first to=$&t_last
   let swings[run] = max(peak_p, peak_n)
+
+  * least Vsd - Vdsat of the first integrator's loads and the bleeders
+  let load_p = abs(@m.xdut.xint1.xmloadp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xint1.xmloadp.msky130_fd_pr__pfet_01v8[vdsat])
+  let load_n = abs(@m.xdut.xint1.xmloadn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xint1.xmloadn.msky130_fd_pr__pfet_01v8[vdsat])
+  let bleed_p = abs(@m.xdut.xgm.xmbleedp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgm.xmbleedp.msky130_fd_pr__pfet_01v8[vdsat])
+  let bleed_n = abs(@m.xdut.xgm.xmbleedn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgm.xmbleedn.msky130_fd_pr__pfet_01v8[vdsat])
+  meas tran least_load_p min load_p from=$&t_first to=$&t_last
+  meas tran least_load_n min load_n from=$&t_first to=$&t_last
+  meas tran least_bleed_p min bleed_p from=$&t_first to=$&t_last
+  meas tran least_bleed_n min bleed_n from=$&t_first to=$&t_last
+  let margins[run] = min(min(least_load_p, least_load_n), min(least_bleed_p, least_bleed_n))
   let run = run + 1
 end
 
@@ -81,6 +102,7 @@ let errors = abs(means - ideal)*100
 let error_pct_fs = vecmax(errors)
 let power_mw = mean(powers)
 let o1_peak_mv = vecmax(swings)*1000
+let headroom = vecmin(margins)
 let mean_low = means[0]
 let mean_zero = means[1]
 let mean_high = means[2]
@@ -91,6 +113,7 @@ echo "mean_plus_half = $&mean_high"
 echo "error_pct_fs = $&error_pct_fs"
 echo "power_mw = $&power_mw"
 echo "o1_peak_swing_mv = $&o1_peak_mv"
+echo "least_load_margin_v = $&headroom"
 echo "clocks_simulated = $&clocks"
 rusage time
 .endc

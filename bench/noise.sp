@@ -17,11 +17,13 @@ xbias vref ibias_gm ibias_int1 ibias_int2 ibias_dac vcm vsw vdd 0 bias
 xgm inp inn o1p o1n ibias_gm vdd 0 gm_input
 xint1 o1p o1n rst vcm ibias_int1 vdd 0 integrator1
 xint2 o1p o1n o2p o2n rst vcm ibias_int2 vdd 0 integrator2
-xdac o1p o1n gate_p gate_n ibias_dac rst vdd 0 dac
+xdac o1p o1n gate_ap gate_an gate_bp gate_bn ibias_dac vdd 0 dac
 
-* switch gates held by the bench
-vgate_p gate_p 0 1.35
-vgate_n gate_n 0 1.35
+* switch gates held by the bench, split to start with
+vgate_ap gate_ap 0 1.35
+vgate_an gate_an 0 0
+vgate_bp gate_bp 0 0
+vgate_bn gate_bn 0 1.35
 
 * Each integrator has no differential DC path of its own. The inductors close one at DC and
 * are open from 1 Hz up, where the input-referred noise does not depend on the load.
@@ -29,13 +31,14 @@ lhold1 o1p o1n 1e9
 lhold2 o2p o2n 1e9
 
 .control
-* split: both switches on
+* split: one half source into each output
 noise v(o1p,o1n) vdiff dec 20 1 500k
 let split_total = inoise_total
 set split_total = "$&split_total"
 
-* steered: the whole current through the dacn switch
-alter vgate_p dc = 0
+* steered: both half sources into dacn
+alter vgate_ap dc = 0
+alter vgate_an dc = 1.35
 noise v(o1p,o1n) vdiff dec 20 1 500k
 let steered_total = inoise_total
 

@@ -40,8 +40,8 @@ Xdump dum sap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 
 * Retiming and DAC
 Xff dec clki clkb rst q qb vdd vss msff
-Xgate clkd q qb vsw gate_p gate_n vdd vss dac_gate
-Xdac dacp dacn gate_p gate_n ibias rst vdd vss dac
+Xgate clkd q qb vsw gate_ap gate_an gate_bp gate_bn vdd vss dac_gate
+Xdac dacp dacn gate_ap gate_an gate_bp gate_bn ibias vdd vss dac
 
 * Switch rail decoupling
 Xdecap vss vsw vss vss sky130_fd_pr__nfet_01v8 w=90 l=20 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ about 15 pF, holds vsw through a driver edge

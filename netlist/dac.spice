@@ -1,39 +1,48 @@
 * Gated current DAC
-.subckt dac dacp dacn gate_p gate_n ibias rst vdd vss
+.subckt dac dacp dacn gate_ap gate_an gate_bp gate_bn ibias vdd vss
 
-* Reference diode, 20 uA
-Xref ibias ibias sref vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long for matching and flicker noise
-Xrref sref vss vss sky130_fd_pr__res_high_po w=1.41 l=31.4 $ 7.5 kOhm, 0.15 V degeneration
+* reference diode, 40 uA in four units
+* Its gate drives the half sources directly. A filter here settles too slowly for the start-up at
+* ss_cold once rst releases it, so the reference noise reaches the DAC unfiltered.
+Xref ibias ibias sref vss sky130_fd_pr__nfet_01v8 w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ four 16/8 units, large area against flicker noise
+Xrref1 sref vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ 20 kOhm unit, 0.2 V degeneration
+Xrref2 sref vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ 20 kOhm unit
+Xrref3 sref vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ 20 kOhm unit
+Xrref4 sref vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ 20 kOhm unit
 
-* Mirror gate filter
-* A long LVT PMOS with its gate at vss is used as the resistor, because an NMOS from vdd runs out of gate drive at ss_cold.
-* Its n-well is tied to ibias, so the body effect cannot turn it off.
-Xrfilt1 ibias vss nfilt ibias sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of a 3.5 MOhm triode resistor, corner below 10 kHz
-Xrfilt2 nfilt vss ngate ibias sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of a 3.5 MOhm triode resistor, corner below 10 kHz
-Xcfilt vss ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ about 5 pF, LVT so it is inverted at the mirror gate voltage
-Xbypn ibias rst ngate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ settles the filter during reset
-Xbypp ibias rstb ngate ibias sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ conducts where the NMOS runs out of drive, shares the filter well
-Xrstinvn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
-Xrstinvp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+* two half sources, 110 uA each
+* In the split phase each output takes its own half source, so the switches never form a differential pair whose flicker noise would reach o1.
+Xsrc_a cs_a ibias sdeg_a vss sky130_fd_pr__nfet_01v8 w=176 l=8 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ eleven 16/8 units, 110 uA
+Xrdeg_a1 sdeg_a vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ one of eleven units matching Rref
+Xrdeg_a2 sdeg_a vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ unit
+Xrdeg_a3 sdeg_a vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ unit
+Xrdeg_a4 sdeg_a vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ unit
+Xrdeg_a5 sdeg_a vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ unit
+Xrdeg_a6 sdeg_a vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ unit
+Xrdeg_a7 sdeg_a vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ unit
+Xrdeg_a8 sdeg_a vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ unit
+Xrdeg_a9 sdeg_a vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ unit
+Xrdeg_a10 sdeg_a vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ unit
+Xrdeg_a11 sdeg_a vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ unit
+Xsrc_b cs_b ibias sdeg_b vss sky130_fd_pr__nfet_01v8 w=176 l=8 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ eleven 16/8 units, 110 uA
+Xrdeg_b1 sdeg_b vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ one of eleven units matching Rref
+Xrdeg_b2 sdeg_b vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ unit
+Xrdeg_b3 sdeg_b vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ unit
+Xrdeg_b4 sdeg_b vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ unit
+Xrdeg_b5 sdeg_b vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ unit
+Xrdeg_b6 sdeg_b vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ unit
+Xrdeg_b7 sdeg_b vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ unit
+Xrdeg_b8 sdeg_b vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ unit
+Xrdeg_b9 sdeg_b vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ unit
+Xrdeg_b10 sdeg_b vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ unit
+Xrdeg_b11 sdeg_b vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ unit
 
-* Current source, 11 times the reference
-Xsrc cs ngate sdeg vss sky130_fd_pr__nfet_01v8 w=176 l=2 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ 220 uA, Vdsat about 0.15 V
-Xrdeg1 sdeg vss vss sky130_fd_pr__res_high_po w=1.41 l=31.4 $ one of 11 units matching the reference resistor
-Xrdeg2 sdeg vss vss sky130_fd_pr__res_high_po w=1.41 l=31.4 $ one of 11 units
-Xrdeg3 sdeg vss vss sky130_fd_pr__res_high_po w=1.41 l=31.4 $ one of 11 units
-Xrdeg4 sdeg vss vss sky130_fd_pr__res_high_po w=1.41 l=31.4 $ one of 11 units
-Xrdeg5 sdeg vss vss sky130_fd_pr__res_high_po w=1.41 l=31.4 $ one of 11 units
-Xrdeg6 sdeg vss vss sky130_fd_pr__res_high_po w=1.41 l=31.4 $ one of 11 units
-Xrdeg7 sdeg vss vss sky130_fd_pr__res_high_po w=1.41 l=31.4 $ one of 11 units
-Xrdeg8 sdeg vss vss sky130_fd_pr__res_high_po w=1.41 l=31.4 $ one of 11 units
-Xrdeg9 sdeg vss vss sky130_fd_pr__res_high_po w=1.41 l=31.4 $ one of 11 units
-Xrdeg10 sdeg vss vss sky130_fd_pr__res_high_po w=1.41 l=31.4 $ one of 11 units
-Xrdeg11 sdeg vss vss sky130_fd_pr__res_high_po w=1.41 l=31.4 $ one of 11 units
+* steering switches, one pair for each half source
+Xsw_ap dacp gate_ap cs_a vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ vsw is regulated for this size at 110 uA
+Xsw_an dacn gate_an cs_a vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ vsw is regulated for this size at 110 uA
+Xsw_bp dacp gate_bp cs_b vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ vsw is regulated for this size at 110 uA
+Xsw_bn dacn gate_bn cs_b vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ vsw is regulated for this size at 110 uA
 
-* Steering switches
-Xswp dacp gate_p cs vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ fixed by the vsw replica in the bias block
-Xswn dacn gate_n cs vss sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ fixed by the vsw replica in the bias block
-
-Cw_cs cs vss 20f $ wire load estimate
-Cw_ngate ngate vss 10f $ wire load estimate
+Cw_cs_a cs_a vss 20f $ wire load estimate
+Cw_cs_b cs_b vss 20f $ wire load estimate
 .ends dac

@@ -2,13 +2,13 @@
 .subckt gm_input inp inn outp outn ibias vdd vss
 
 * terminate and mirror ibias
-XMdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58 $ 20 uA reference, a tenth of a tail
+XMdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=150 l=3 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ 40 uA reference, a fifth of a tail
 
 * sense the input
 XMinp casp inp srcp srcp sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ wide, low Vgs keeps the tail above 0.17 V at ss_cold
 XMinn casn inn srcn srcn sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ wide, low Vgs keeps the tail above 0.17 V at ss_cold
-XMtailp srcp ibias vss vss sky130_fd_pr__nfet_01v8 w=1000 l=4 ad=290 as=290 pd=2000.58 ps=2000.58 $ ten times Mdiode, weak inversion, saturated at Vds 0.15 V
-XMtailn srcn ibias vss vss sky130_fd_pr__nfet_01v8 w=1000 l=4 ad=290 as=290 pd=2000.58 ps=2000.58 $ ten times Mdiode, weak inversion, saturated at Vds 0.15 V
+XMtailp srcp ibias vss vss sky130_fd_pr__nfet_01v8 w=750 l=3 ad=217.5 as=217.5 pd=1500.58 ps=1500.58 $ five times Mdiode, weak inversion, saturated at Vds 0.15 V; L=3 keeps the gate charge short for start-up
+XMtailn srcn ibias vss vss sky130_fd_pr__nfet_01v8 w=750 l=3 ad=217.5 as=217.5 pd=1500.58 ps=1500.58 $ five times Mdiode, as XMtailp
 XRs srcp srcn vss sky130_fd_pr__res_high_po w=1.41 l=20.68 $ about 5 kOhm, sets Gm to 367 uS at tt
 
 * cascode the outputs
@@ -22,12 +22,12 @@ XMbleedp casp bleedgate bleedp vdd sky130_fd_pr__pfet_01v8 w=180 l=1 ad=52.2 as=
 XMbleedn casn bleedgate bleedn vdd sky130_fd_pr__pfet_01v8 w=180 l=1 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ 120 uA, six times Mbleedref
 
 * set the bleeder gate
-XMsinkbleed bleedgate ibias vss vss sky130_fd_pr__nfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58 $ 20 uA, same as Mdiode
+XMsinkbleed bleedgate ibias vss vss sky130_fd_pr__nfet_01v8 w=75 l=3 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ 20 uA, half of Mdiode
 XRbleedref vdd bleedref vss sky130_fd_pr__res_high_po w=1.41 l=42.16 $ six times Rbleedp
 XMbleedref bleedgate bleedgate bleedref vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ bleeder density at 20 uA
 
 * bias the cascode gates
-XMsinkcas casref ibias vss vss sky130_fd_pr__nfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 10 uA, half of Mdiode
+XMsinkcas casref ibias vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=3 ad=10.875 as=10.875 pd=75.58 ps=75.58 $ 10 uA, a quarter of Mdiode
 XMcasref casref casref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ not degenerated, Mcasfeed needs 0.3 V at ss_cold
 XMcasfeed vcas casref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 10 uA into Mcasrep
 XMcasrep vcas vcas casrep casrep sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ an eighth of Mcasp, cascode density
