@@ -74,14 +74,12 @@ while run < 3
   end
   let means[run] = (2*ones - counted)/counted
 
-  * converting power and the peak first-integrator swing
+  * converting power and the peak first-integrator state, half the differential swing
   meas tran supply_current avg i(vdd) from=$&t_first to=$&t_last
   let powers[run] = -supply_current*vdd_now*1000
-  let dev_p = abs(v(xdut.o1p) - v(xdut.vcm))
-  let dev_n = abs(v(xdut.o1n) - v(xdut.vcm))
-  meas tran peak_p max dev_p from=$&t_first to=$&t_last
-  meas tran peak_n max dev_n from=$&t_first to=$&t_last
-  let swings[run] = max(peak_p, peak_n)
+  let half_swing = abs(v(xdut.o1p) - v(xdut.o1n))/2
+  meas tran peak_swing max half_swing from=$&t_first to=$&t_last
+  let swings[run] = peak_swing
 
   * least Vsd - Vdsat of the first integrator's loads and the bleeders
   let load_p = abs(@m.xdut.xint1.xmloadp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xint1.xmloadp.msky130_fd_pr__pfet_01v8[vdsat])
