@@ -22,40 +22,42 @@ The transconductor and the DAC sum their currents on the first integrator's capa
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated by `signoff sim signoff/gyrerail.toml BENCH --corner CORNER` with the bench named. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 125 C, low R and C). The noise bench runs each corner at 125 C.
+Every figure below is from the schematic (no layout is drawn yet) and comes from the sign-off run of CI, `signoff run signoff/gyrerail.toml` in `.ci/run` on a clean clone, which left them in `build/signoff/gyrerail/spec/`. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 125 C, low R and C). The noise bench runs each corner at 125 C. The mismatch samples run at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | DC error, ±0.5 FS, 256 clocks | 2.0% FS (tt) | 0.78% | - | - | `loop_dc_schematic` |
 | DC error, every corner | 4.5% FS | 0.78% | 1.56% | 1.56% | `loop_dc` |
-| Power while converting | 2.0 mW (tt) | 1.91 mW | - | - | `loop_dc_schematic` |
+| DC error, six mismatch samples | 4.5% FS | 3.13% worst | - | - | `loop_dc` |
+| Power while converting | 2.0 mW (tt) | 1.91 mW | - | - | `loop_dc` |
 | DAC charge spread, 0.1 to 50 mV | 0.5% | 0.0002% | 0.0001% | 0.0007% | `dac_charge` |
 | CMFB1 phase margin | 50 deg | 77.6 | 78.4 | 75.0 | `cmfb1` |
 | CMFB2 phase margin | 50 deg | 86.6 | 95.9 | 78.3 | `cmfb2` |
 | Bias loop phase margin | 50 deg | 68.8 | 67.8 | 71.4 | `bias_loop` |
 | Start-up | 2.0 us | 1.02 us | 1.06 us | 0.94 us | `startup` |
 | Input noise, 1 Hz to 500 kHz, 125 C | 35 uV | 66.4 uV | 70.2 uV | 61.8 uV | `noise` (estimate from .noise) |
-| DC error, six mismatch samples | 4.5% FS | 3.13% worst | 3.91% worst | 3.91% worst | `loop_dc` |
 
-The input noise misses its row and is listed as pending. The mismatch samples were run at each corner by `signoff sim`. It is an estimate from `.noise`, because ngspice has no periodic noise analysis. The DAC is held steered and held split, and the mean of the two spectra is reported.
+The input noise misses its row and is listed as pending. It is an estimate from `.noise`, because ngspice has no periodic noise analysis. The DAC is held steered and held split, and the mean of the two spectra is reported.
 
-Further figures from the same runs:
+The design's own rows, from the same run:
 
-| Figure | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|
-| Differential Gm | 370 uS | 345 uS | 393 uS | `gm_input_sweep` |
-| Full scale Idac/(2 Gm) | 0.299 V | 0.293 V | 0.309 V | `full_scale` |
-| Gm change over ±0.3 V and the o1 swing | 0.17% | 0.14% | 0.48% | `gm_input_sweep` |
-| Least tail Vds at full scale | 0.24 V | 0.18 V | 0.32 V | `gm_input_sweep` |
-| Rout C1/T, DAC split, ±0.12 V | 396 | 401 | 338 | `integrator1_split` |
-| Switch-rail regulator phase margin | 73.8 | 78.0 | 77.3 | `bias_loop` |
-| td - tcq | 0.77 ns | 1.31 ns | 0.53 ns | `dac_charge` |
-| Peak o1 state, half the differential swing | - | - | 152 mV | `loop_dc` |
-| Latch clock after window close (delta) | 0.44 ns | 0.52 ns | 0.38 ns | `dac_charge` |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Full scale Idac/(2 Gm) against 0.3 V | ±1% (tt) | -0.24% | - | - | `full_scale` |
+| Gm change over ±0.3 V and the o1 swing | 1% | 0.17% | 0.14% | 0.48% | `gm_input_sweep` |
+| Least Vds - Vdsat, input pair and cascodes | 0.03 V | 0.106 V | 0.160 V | 0.053 V | `gm_input_sweep` |
+| Least tail Vds at full scale | 0.15 V | 0.242 V | 0.179 V | 0.319 V | `gm_input_sweep` |
+| Rout C1/T, DAC split, ±0.12 V | 100 | 396 | 401 | 338 | `integrator1_split` |
+| Switch-rail regulator phase margin | 50 deg | 73.8 | 78.0 | 77.3 | `bias_loop` |
+| Bias points reach their design values | yes | yes | yes | yes | `startup` |
+| DAC current within 1% | 2.0 us | 0.92 us | 1.06 us | 0.88 us | `startup` |
+| td - tcq | 0.3 ns | 0.77 ns | 1.31 ns | 0.53 ns | `dac_charge` |
+| Peak o1 state, half the differential swing | 120 mV | 91 mV | 60 mV | 152 mV | `loop_dc` |
+| Least Vsd - Vdsat, loads and bleeders | 0.05 V | 0.331 V | 0.252 V | 0.384 V | `loop_dc` |
 
-The loop simulates in 0.31 s of CPU per clock in the typical-corner `loop_dc_schematic` run. The figure moves with the load on the host: the same deck has taken from 0.24 s to 0.45 s per clock on this machine. Every bench prints `cpu_s`, and the loop benches also print `cpu_s_per_clock`.
+The peak o1 state reaches 152 mV at ff_hot, above the 120 mV that C1 was sized for, and its row is pending. Low capacitors, a high DAC current and a low Rz C2/T add up at that corner. The loads keep 0.38 V of Vsd - Vdsat there, and Gm stays flat over the swing.
 
-The peak o1 state reaches 152 mV at ff_hot, above the 120 mV that C1 was sized for, and its row is pending. The loads keep 0.38 V of Vsd - Vdsat there, and Gm stays flat over that swing.
+The loop simulated in 0.32 s of CPU per clock in the typical-corner `loop_dc_schematic` run, and in 0.28 s to 0.40 s across the ten loop runs, which CI prints. The figure moves with the load on the host. The whole sign-off run took 496 s of wall time on 8 cores.
 
 ## Tools
 
