@@ -8,7 +8,6 @@ Rref_source vref_drive vref 5k
 Vrst rst 0 0
 Xbias vref ibias_gm ibias_int1 ibias_int2 ibias_dac vcm vsw vdd vss bias
 
-
 * drive the input at 0.9 V from 500 Ohm per side
 Vin in 0 0.9
 Rinp in inp 500
