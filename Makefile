@@ -3,8 +3,9 @@
 CONFIG := signoff/gyrerail.toml
 CORNER ?= tt
 BENCH ?= loop_dc_schematic
+PYTHON_EXE ?= python3
 
-.PHONY: all loop bench unit test signoff crossings clean
+.PHONY: all loop bench layout unit test signoff crossings clean
 
 all: loop
 
@@ -16,6 +17,14 @@ loop:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# draw the core into build/layout/core.gds with klayout.db
+layout:
+	$(PYTHON_EXE) layout/core.py
+
+# run each block's shortest bench at the corner crossings, outside CI, into doc/crossings.md
+crossings:
+	python3 crossings/run_crossings.py
+
 # test the project's own scripts
 unit:
 	python3 -m unittest discover -s tests -v
@@ -23,8 +32,11 @@ unit:
 # the project's tests, then the whole sign-off
 test: unit signoff
 
-signoff:
-	signoff run $(CONFIG)
+# sign off the drawn core, then the modulator, and fail if either fails
+signoff: layout
+	status=0; \
+	for config in signoff/core.toml $(CONFIG); do signoff run $$config || status=1; done; \
+	exit $$status
 
 clean:
 	rm -rf build spec

@@ -46,6 +46,24 @@ echo "unity_gain_mhz = $&unity_gain_mhz"
 echo "dc_loop_gain_db = $&dc_gain_db"
 echo "vsw_phase_margin_deg = $&vsw_phase_margin_deg"
 echo "vsw_unity_gain_mhz = $&vsw_unity_gain_mhz"
+
+* take the master loop again with rst low
+* The DAC precharge copies leave the master gate then, and the loop is faster. Both margins are printed
+* under one name, so the row holds each.
+echo "repeating the master loop with rst low"
+alter vrst dc = 0
+op
+ac dec 50 1k 1g
+let master = v(xdut.xbias.feedback)/v(vref)
+let loop_master = master/(1 - master)
+let gain_master = mag(loop_master)
+let phase_master = 180/pi*cph(loop_master)
+meas ac unity_master when gain_master=1 fall=1
+meas ac phase_at_unity find phase_master at=unity_master
+let phase_margin_deg = 180 + phase_at_unity
+let unity_gain_mhz = unity_master/1e6
+echo "phase_margin_deg = $&phase_margin_deg"
+echo "unity_gain_mhz = $&unity_gain_mhz"
 rusage time
 .endc
 .end

@@ -6,7 +6,7 @@ Vss vss 0 0
 Vref_source vref_drive 0 0.9
 Rref_source vref_drive vref 5k
 Vrst rst 0 0
-Xbias vref ibias_gm ibias_int1 ibias_int2 ibias_dac vcm vsw vdd vss bias
+Xbias vref ibias_gm ibias_int1 ibias_int2 ibias_dac vcm vsw rst vdd vss bias
 
 * drive the input at 0.9 V from 500 Ohm per side
 Vin in 0 0.9
@@ -19,7 +19,7 @@ Xint o1p o1n rst vcm ibias_int1 vdd vss integrator1
 * load o1 with the second integrator and with the DAC held in its split phase
 Xint2 o1p o1n o2p o2n rst vcm ibias_int2 vdd vss integrator2
 Lhold2 o2p o2n 1e9
-Xdac o1p o1n vsw vss vss vsw ibias_dac vdd vss dac
+Xdac o1p o1n vsw vss vss vsw ibias_dac rst vdd vss dac
 
 * inject a test current into vcm
 Itest 0 vcm dc 0 ac 1u

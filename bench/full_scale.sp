@@ -10,7 +10,7 @@ Gyrerail full scale from Gm and the mean DAC current
 vdd vdd 0 {vdd}
 vref_source vref_drive 0 0.9
 rref_source vref_drive vref 5k
-xbias vref ibias_gm ibias_int1 ibias_int2 ibias_dac vcm vsw vdd 0 bias
+xbias vref ibias_gm ibias_int1 ibias_int2 ibias_dac vcm vsw rst vdd 0 bias
 
 * transconductor from 500 Ohm per side, outputs held at the o1 common mode
 vinp inp_drive 0 dc 0.9

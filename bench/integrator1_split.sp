@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vref_source vref_drive 0 0.9
 rref_source vref_drive vref 5k
 vrst rst 0 0
-xbias vref ibias_gm ibias_int1 ibias_int2 ibias_dac vcm vsw vdd 0 bias
+xbias vref ibias_gm ibias_int1 ibias_int2 ibias_dac vcm vsw rst vdd 0 bias
 
 * input at 0.9 V from 500 Ohm per side
 vcommon common 0 0.9
@@ -15,7 +15,7 @@ rinn common inn 500
 xgm inp inn o1p o1n ibias_gm vdd 0 gm_input
 xint1 o1p o1n rst vcm ibias_int1 vdd 0 integrator1
 xint2 o1p o1n o2p o2n rst vcm ibias_int2 vdd 0 integrator2
-xdac o1p o1n vsw 0 0 vsw ibias_dac vdd 0 dac
+xdac o1p o1n vsw 0 0 vsw ibias_dac rst vdd 0 dac
 
 * Hold o1 apart by a DC source behind an inductor that is open from 1 Hz up, and inject an AC current.
 vhold o1p hold_mid dc 0

@@ -2,7 +2,9 @@ Gyrerail loop DC transfer at -0.5, 0 and +0.5 FS
 .include $ROOT/netlist/gyrerail.spice
 .include $ROOT/netlist/core.spice
 
-.param period=15.625n edge=0.1n clock_delay=1n reset_clocks=16 counted=256
+* The clock runs for 1 us in reset, as it does after power-up, so that the switch rail has settled
+* under the drivers' dummy load before the release. At ss, 1.62 V and 125 C it needs about that long.
+.param period=15.625n edge=0.1n clock_delay=1n reset_clocks=64 counted=256
 .param release={clock_delay + reset_clocks*period + period/2}
 .param first_count={release + period/2 + edge/2}
 .param stop_time={first_count + (counted - 1)*period + period/4}
@@ -30,14 +32,16 @@ cq q 0 20f
 
 * Gear integration keeps the DAC charge exact at 0.5 ns steps, where the trapezoidal rule rings.
 * A looser truncation tolerance and the KLU solver keep the run within its CPU budget, the first at
-* about 0.5% of charge. KLU is used in transients only, because it breaks .noise.
-.option method=gear trtol=12 klu
+* about 0.5% of charge. The charge tolerance is cut to 1 fC, because the latch's nodes hold only a few fC:
+* at the default 10 fC their steps went unchecked and the latch decided wrongly on inputs of up to 60 mV.
+* KLU is used in transients only, because it breaks .noise.
+.option method=gear trtol=12 chgtol=1e-15 klu
 
-.save v(q) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.vcm) i(vdd)
+.save v(q) v(xdut.vsw) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.vcm) i(vdd)
 .save @m.xdut.xint1.xmloadp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xint1.xmloadp.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xint1.xmloadn.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xint1.xmloadn.msky130_fd_pr__pfet_01v8[vdsat]
-.save @m.xdut.xgm.xmbleedp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xgm.xmbleedp.msky130_fd_pr__pfet_01v8[vdsat]
-.save @m.xdut.xgm.xmbleedn.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xgm.xmbleedn.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xdut.xgm.xmbleedp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xgm.xmbleedp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xdut.xgm.xmbleedn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xgm.xmbleedn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 .control
 let vdd_now = @vdd[dc]
@@ -51,6 +55,7 @@ let means = vector(3)
 let powers = vector(3)
 let swings = vector(3)
 let margins = vector(3)
+let rail_spans = vector(3)
 let run = 0
 
 while run < 3
@@ -61,8 +66,12 @@ while run < 3
   alter vinn dc = $&vn
   tran 0.5n $&stop_time 0 0.5n
 
-  * count the bits at the rising edges after the reset release
+  * count the bits at the rising edges after the reset release, and sample the switch rail there
+  * The rail is sampled at one phase of each clock, because the ripple that repeats every clock moves
+  * every window's charge alike.
   let ones = 0
+  let rail_high = 0
+  let rail_low = 10
   let k = 0
   while k < counted
     let tk = t_first + k*period
@@ -70,8 +79,16 @@ while run < 3
     if qk > vdd_now/2
       let ones = ones + 1
     end
+    meas tran railk find v(xdut.vsw) at=$&tk
+    if railk > rail_high
+      let rail_high = railk
+    end
+    if railk < rail_low
+      let rail_low = railk
+    end
     let k = k + 1
   end
+  let rail_spans[run] = rail_high - rail_low
   let means[run] = (2*ones - counted)/counted
 
   * converting power and the peak first-integrator state, half the differential swing
@@ -84,8 +101,8 @@ while run < 3
   * least Vsd - Vdsat of the first integrator's loads and the bleeders
   let load_p = abs(@m.xdut.xint1.xmloadp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xint1.xmloadp.msky130_fd_pr__pfet_01v8[vdsat])
   let load_n = abs(@m.xdut.xint1.xmloadn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xint1.xmloadn.msky130_fd_pr__pfet_01v8[vdsat])
-  let bleed_p = abs(@m.xdut.xgm.xmbleedp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgm.xmbleedp.msky130_fd_pr__pfet_01v8[vdsat])
-  let bleed_n = abs(@m.xdut.xgm.xmbleedn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgm.xmbleedn.msky130_fd_pr__pfet_01v8[vdsat])
+  let bleed_p = abs(@m.xdut.xgm.xmbleedp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xgm.xmbleedp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let bleed_n = abs(@m.xdut.xgm.xmbleedn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xgm.xmbleedn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   meas tran least_load_p min load_p from=$&t_first to=$&t_last
   meas tran least_load_n min load_n from=$&t_first to=$&t_last
   meas tran least_bleed_p min bleed_p from=$&t_first to=$&t_last
@@ -101,6 +118,7 @@ let error_pct_fs = vecmax(errors)
 let power_mw = mean(powers)
 let o1_peak_mv = vecmax(swings)*1000
 let headroom = vecmin(margins)
+let vsw_excursion_mv = vecmax(rail_spans)*1000
 let mean_low = means[0]
 let mean_zero = means[1]
 let mean_high = means[2]
@@ -112,6 +130,7 @@ echo "error_pct_fs = $&error_pct_fs"
 echo "power_mw = $&power_mw"
 echo "o1_peak_swing_mv = $&o1_peak_mv"
 echo "least_load_margin_v = $&headroom"
+echo "vsw_excursion_mv = $&vsw_excursion_mv"
 echo "clocks_simulated = $&clocks"
 rusage time
 .endc

@@ -1,5 +1,5 @@
 * Bias and references
-.subckt bias vref ibias_gm ibias_int1 ibias_int2 ibias_dac vcm vsw vdd vss
+.subckt bias vref ibias_gm ibias_int1 ibias_int2 ibias_dac vcm vsw rst vdd vss
 
 * amplifier tails, independent of the loop they serve
 * Their current comes from vdd through a resistor so that no zero-current state exists.
@@ -9,13 +9,17 @@ Xmtail_ref sref ntail vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd
 Xmtail_sw ssw ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 uA, slews the rail up within 0.5 us at start-up
 
 * reference amplifier, vref forced onto Rb
-Xmref_a pgate vref sref vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, 0.45 V tail headroom
-Xmref_b mref_load feedback sref vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches Xmref_a
-Xpref_load mref_load mref_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, low offset
-Xpref_out pgate mref_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches Xpref_load
+Xmref_a pgate vref sref vss sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ weak inversion, nine times the first cut's area against flicker noise
+Xmref_b mref_load feedback sref vss sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches Xmref_a
+Xpref_load mref_load mref_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long, low offset and flicker noise
+Xpref_out pgate mref_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches Xpref_load
 
 * master current vref/Rb
-Xpmaster feedback pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA, gate within the amplifier's range at every corner
+* Every PMOS of this mirror is one 20 uA cell or a multiple of it: 20/2 LVT above a 7.5 kOhm unit (0.15 V),
+* which cuts the flicker noise that the DAC copies from the master, with a series enable below vdd.
+Xen_master emaster vss vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ always on, matches the precharge enables
+Xpmaster feedback pgate smaster vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA, gate within the amplifier's range at every corner
+XRmaster emaster smaster vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
 XRb feedback vss vss sky130_fd_pr__res_high_po w=1.41 l=192.93 $ 45 kOhm, same width as Rs and Rz so full scale tracks
 * The compensation goes to vss, so the master gate starts low as the supply ramps and the mirrors charge
 * every bias line at once. The amplifier then pulls the gate up to its final value.
@@ -24,11 +28,54 @@ XCcomp_ref2 pgate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 Cw_feedback feedback vss 20f $ wire load estimate
 
 * mirror outputs
-Xpout_gm ibias_gm pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 40 uA, twice the master so the transconductor's large mirror charges quickly
-Xpout_int1 ibias_int1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA
-Xpout_int2 ibias_int2 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA
-Xpout_dac ibias_dac pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40.6 l=2 ad=11.774 as=11.774 pd=81.78 ps=81.78 $ 40.6 uA, trimmed in design so that full scale is 0.300 V at tt; twice the master so the DAC filter charges quickly
-Xpout_cm vcm pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA into Rcm
+Xen_out_gm eout_gm vss vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ always on, matches the precharge enables
+Xpout_gm ibias_gm pgate sout_gm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 40 uA, twice the master so the transconductor's large mirror charges quickly
+XRout_gma eout_gm sout_gm vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
+XRout_gmb eout_gm sout_gm vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
+Xen_out_int1 eout_int1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ always on, matches the precharge enables
+Xpout_int1 ibias_int1 pgate sout_int1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA
+XRout_int1a eout_int1 sout_int1m vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ two units in series for half a cell
+XRout_int1b sout_int1m sout_int1 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
+Xen_out_int2 eout_int2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ always on, matches the precharge enables
+Xpout_int2 ibias_int2 pgate sout_int2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA
+XRout_int2a eout_int2 sout_int2m vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ two units in series for half a cell
+XRout_int2b sout_int2m sout_int2 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
+Xen_out_dac eout_dac vss vdd vdd sky130_fd_pr__pfet_01v8 w=42.2 l=0.5 ad=12.24 as=12.24 pd=84.98 ps=84.98 $ always on, matches the precharge enables
+Xpout_dac ibias_dac pgate sout_dac vdd sky130_fd_pr__pfet_01v8_lvt w=42.2 l=2 ad=12.24 as=12.24 pd=84.98 ps=84.98 $ about 41 uA, trimmed in design so that full scale is 0.300 V at tt
+XRout_daca eout_dac sout_dac vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
+XRout_dacb eout_dac sout_dac vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
+Xen_out_cm eout_cm vss vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ always on, matches the precharge enables
+Xpout_cm vcm pgate sout_cm vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA into Rcm
+XRout_cma eout_cm sout_cmm vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ two units in series for half a cell
+XRout_cmb sout_cmm sout_cm vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
+
+* precharge the DAC filter while rst is high
+* Four copies of the DAC cell add exactly four times its current on ibias_dac, for the DAC's replica diode.
+* Their gates leave pgate while rst is low, so the release does not kick the master gate, and their enables
+* stop the LVT leakage, which would otherwise add about 0.6% to the DAC current at ff_hot.
+Xrstb_p rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
+Xrstb_n rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ inverter
+Xpass_n pgate rst prechg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, carries no current
+Xpass_p pgate rstb prechg vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, carries no current
+Xpreoff prechg rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the copies off
+Xen_pre1 epre1 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=42.2 l=0.5 ad=12.24 as=12.24 pd=84.98 ps=84.98 $ enable, on while rst is high
+Xppre1 ibias_dac prechg spre1 vdd sky130_fd_pr__pfet_01v8_lvt w=42.2 l=2 ad=12.24 as=12.24 pd=84.98 ps=84.98 $ copy of Xpout_dac
+XRpre1a epre1 spre1 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
+XRpre1b epre1 spre1 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
+Xen_pre2 epre2 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=42.2 l=0.5 ad=12.24 as=12.24 pd=84.98 ps=84.98 $ enable, on while rst is high
+Xppre2 ibias_dac prechg spre2 vdd sky130_fd_pr__pfet_01v8_lvt w=42.2 l=2 ad=12.24 as=12.24 pd=84.98 ps=84.98 $ copy of Xpout_dac
+XRpre2a epre2 spre2 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
+XRpre2b epre2 spre2 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
+Xen_pre3 epre3 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=42.2 l=0.5 ad=12.24 as=12.24 pd=84.98 ps=84.98 $ enable, on while rst is high
+Xppre3 ibias_dac prechg spre3 vdd sky130_fd_pr__pfet_01v8_lvt w=42.2 l=2 ad=12.24 as=12.24 pd=84.98 ps=84.98 $ copy of Xpout_dac
+XRpre3a epre3 spre3 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
+XRpre3b epre3 spre3 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
+Xen_pre4 epre4 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=42.2 l=0.5 ad=12.24 as=12.24 pd=84.98 ps=84.98 $ enable, on while rst is high
+Xppre4 ibias_dac prechg spre4 vdd sky130_fd_pr__pfet_01v8_lvt w=42.2 l=2 ad=12.24 as=12.24 pd=84.98 ps=84.98 $ copy of Xpout_dac
+XRpre4a epre4 spre4 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
+XRpre4b epre4 spre4 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
+
+* add wire loads
 Cw_ibias_gm ibias_gm vss 20f $ wire load estimate
 Cw_ibias_int1 ibias_int1 vss 30f $ wire load estimate
 Cw_ibias_int2 ibias_int2 vss 30f $ wire load estimate
@@ -41,18 +88,17 @@ Cw_vcm vcm vss 50f $ wire load estimate
 
 * switch-driver rail regulator, 14/9 of vref
 Xmsw_a swgate vref swdega vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, 0.45 V tail headroom
-XRsw_dega swdega ssw vss sky130_fd_pr__res_high_po w=1.41 l=93.1 $ 22 kOhm, holds gm near 30 uS at the higher tail current
+XRsw_dega swdega ssw vss sky130_fd_pr__res_high_po w=1.41 l=46.5 $ 11 kOhm, gm near 60 uS for a 1 MHz rail loop
 Xmsw_b msw_load swsense swdegb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches Xmsw_a
-XRsw_degb swdegb ssw vss sky130_fd_pr__res_high_po w=1.41 l=93.1 $ matches XRsw_dega
+XRsw_degb swdegb ssw vss sky130_fd_pr__res_high_po w=1.41 l=46.5 $ matches XRsw_dega
 Xpsw_load msw_load msw_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, low offset
 Xpsw_out swgate msw_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches Xpsw_load
 Xpsw_pass vsw swgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 55 uA with 0.22 V across it at 1.62 V
 XRsw_top vsw swsense vss sky130_fd_pr__res_high_po w=1.41 l=142.4 $ 33.3 kOhm, vsw = 1.4 V
 XRsw_bottom swsense vss vss sky130_fd_pr__res_high_po w=1.41 l=257.96 $ 60 kOhm, 15 uA minimum load
 * The rail's own capacitor, about 15 pF, sits in the core beside the drivers.
-XCcomp_sw1 vsw swgate sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF Miller capacitor, with the next two it splits the poles
+XCcomp_sw1 vsw swgate sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF Miller capacitor, with the next one it splits the poles
 XCcomp_sw2 vsw swgate sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF
-XCcomp_sw3 vsw swgate sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF
 Cw_vsw vsw vss 50f $ wire load estimate
 
 .ends bias

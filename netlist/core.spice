@@ -23,11 +23,13 @@ Xdel4n clkd del3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.48
 Xdel4p clkd del3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ fanout 4 into the window logic
 
 * Latch clock, two inverters after clkd
-* Delta is set near 0.45 ns, not 0.25 ns, so the DAC current has returned to its split state before the latch decides.
-Xlat1n clksb clkd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, sets delta
-Xlat1p clksb clkd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel, sets delta
-Xlat2n clks clksb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the latch tail and precharge
-Xlat2p clks clksb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the latch tail and precharge
+* Delta is set for the drawn core's wiring (about 6 fF on clksb, 20 fF on clks and 31 fF on clkd), where
+* the latch clock rises about 0.55 ns after the DAC current has fallen through half its step. On the bare
+* schematic it is about 0.15 ns.
+Xlat1n clksb clkd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, sets delta
+Xlat1p clksb clkd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel, sets delta
+Xlat2n clks clksb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the latch tail, the precharge and 20 fF of wiring
+Xlat2p clks clksb vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives the latch tail, the precharge and 20 fF of wiring
 
 * Comparator
 Xlatch inp inn clks sap san vdd vss strongarm
@@ -40,15 +42,10 @@ Xdump dum sap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 
 * Retiming and DAC
 Xff dec clki clkb rst q qb vdd vss msff
-Xgate clkd q qb vsw gate_ap gate_an gate_bp gate_bn vdd vss dac_gate
-Xdac dacp dacn gate_ap gate_an gate_bp gate_bn ibias vdd vss dac
+Xgate clkd q qb rst vsw gate_ap gate_an gate_bp gate_bn vdd vss dac_gate
+Xdac dacp dacn gate_ap gate_an gate_bp gate_bn ibias rst vdd vss dac
 
 * Switch rail decoupling
 Xdecap vss vsw vss vss sky130_fd_pr__nfet_01v8 w=90 l=20 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ about 15 pF, holds vsw through a driver edge
 
-Cw_clki clki vss 5f $ wire load estimate
-Cw_clkd clkd vss 5f $ wire load estimate
-Cw_clks clks vss 5f $ wire load estimate
-Cw_dum dum vss 1f $ wire load estimate
-Cw_dec dec vss 1f $ wire load estimate
 .ends core

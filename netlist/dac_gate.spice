@@ -1,17 +1,22 @@
 * DAC switch drivers
-.subckt dac_gate clkd q qb vsw gate_ap gate_an gate_bp gate_bn vdd vss
+.subckt dac_gate clkd q qb rst vsw gate_ap gate_an gate_bp gate_bn vdd vss
 
-* Window logic, gate_ap = clkd or qb
+* Window logic, gate_ap = clkd or qb or rst
+* rst holds the window closed, so both half sources stay split and the drivers stay still in reset.
+Xpn0 np rst vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches the clkd input
+Xpp0 npr rst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three-high stack of W=6 drives like the two-high W=4 it replaced
 Xpn1 np clkd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the wide LVT PMOS below
 Xpn2 np qb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the wide LVT PMOS below
-Xpp1 npm qb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ LVT like the driver below, so both window edges track
-Xpp2 np clkd npm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ LVT like the driver below, clkd next to the output
+Xpp1 npm qb npr vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ LVT like the driver below, so both window edges track
+Xpp2 np clkd npm vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ LVT like the driver below, clkd next to the output
 
-* Window logic, gate_bn = clkd or q
+* Window logic, gate_bn = clkd or q or rst
+Xnn0 nn rst vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches the clkd input
+Xnp0 nnr rst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches Xpp0
 Xnn1 nn clkd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the wide LVT PMOS below
 Xnn2 nn q vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the wide LVT PMOS below
-Xnp1 nnm q vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ LVT like the driver below, so both window edges track
-Xnp2 nn clkd nnm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ LVT like the driver below, clkd next to the output
+Xnp1 nnm q nnr vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ LVT like the driver below, so both window edges track
+Xnp2 nn clkd nnm vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ LVT like the driver below, clkd next to the output
 
 * Complements for the other switch of each pair
 Xpbn npb np vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one stage, its skew is covered by the slow fall below
@@ -32,8 +37,14 @@ Xbnp gate_bn nn vsw vsw sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd
 Xbpn gate_bp nnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, slow fall for make-before-break
 Xbpp gate_bp nnb vsw vsw sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ LVT, fast rise
 
-Cw_gate_ap gate_ap vss 10f $ wire load estimate
-Cw_gate_an gate_an vss 10f $ wire load estimate
-Cw_gate_bp gate_bp vss 10f $ wire load estimate
-Cw_gate_bn gate_bn vss 10f $ wire load estimate
+* Dummy load on vsw while rst is high
+* The drivers are still in reset, so this load draws the charge of the two switch gates that each clock
+* charges in conversion. The rail then carries the same load on both sides of the release and does not droop.
+Xdumn1 dumnand clkd dumnm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum NAND
+Xdumn2 dumnm rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum NAND
+Xdump1 dumnand clkd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum NAND
+Xdump2 dumnand rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum NAND
+Xdumdn dumload dumnand vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the switch drivers
+Xdumdp dumload dumnand vsw vsw sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as the switch drivers
+Xdumcap vss dumload vss vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ takes the charge of two switch gates from vsw
 .ends dac_gate

@@ -1,7 +1,7 @@
 * Gyrerail modulator
 .subckt gyrerail inp inn clk rst vref q vdd vss
 
-Xbias vref ibias_gm ibias_int1 ibias_int2 ibias_dac vcm vsw vdd vss bias
+Xbias vref ibias_gm ibias_int1 ibias_int2 ibias_dac vcm vsw rst vdd vss bias
 
 * first integrator: input and DAC currents sum on o1
 Xgm inp inn o1p o1n ibias_gm vdd vss gm_input

@@ -2,10 +2,10 @@
 .subckt integrator1 outp outn rst vcm ibias vdd vss
 
 * source the output current
-XRloadp vdd loadp vss sky130_fd_pr__res_high_po w=5 l=6.81 $ 0.1 V drop, wide for matching
-XRloadn vdd loadn vss sky130_fd_pr__res_high_po w=5 l=6.81 $ 0.1 V drop, wide for matching
-XMloadp outp loadgate loadp vdd sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 $ 190 uA, wide for Vsd margin at o1 = 1.22 V on 1.62 V
-XMloadn outn loadgate loadn vdd sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 $ 190 uA, wide for Vsd margin at o1 = 1.22 V on 1.62 V
+XRloadp vdd loadp vss sky130_fd_pr__res_high_po w=5 l=10.86 $ 0.15 V drop, wide for matching
+XRloadn vdd loadn vss sky130_fd_pr__res_high_po w=5 l=10.86 $ 0.15 V drop, wide for matching
+XMloadp outp loadgate loadp vdd sky130_fd_pr__pfet_01v8 w=600 l=1.5 ad=174 as=174 pd=1200.58 ps=1200.58 $ about 195 uA, wide for Vsd margin at o1 = 1.22 V on 1.62 V and 125 C, long against flicker noise
+XMloadn outn loadgate loadn vdd sky130_fd_pr__pfet_01v8 w=600 l=1.5 ad=174 as=174 pd=1200.58 ps=1200.58 $ as XMloadp
 
 * integrate on MIM capacitors
 XCp1 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
@@ -63,8 +63,8 @@ XRdegrb degrb tailb vss sky130_fd_pr__res_high_po w=1.41 l=59.49 $ keeps the loo
 XMsense sense sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low Vth keeps the sense pairs out of triode at ss_cold
 XMbalance balance balance vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ holds the reference drains at the sense voltage
 XMfold loadgate sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ twice Msense
-XRreplica vdd replica vss sky130_fd_pr__res_high_po w=1.41 l=10.2 $ five times Rloadp, 0.1 V drop
-XMreplica repdrain loadgate replica vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ a fifth of a load
+XRreplica vdd replica vss sky130_fd_pr__res_high_po w=1.41 l=15.9 $ five times Rloadp, 0.15 V drop
+XMreplica repdrain loadgate replica vdd sky130_fd_pr__pfet_01v8 w=120 l=1.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ a fifth of a load
 XMrepcas loadgate loadgate repdrain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ holds the replica drain near o1 at every corner
 
 * add wire loads

@@ -25,20 +25,35 @@ Xtrimp outp cy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=3 ad=17.4 as=17.4 pd=1
 Xtrimn outn cy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=3 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 9 uA, 2x the sense diode
 
 * CMFB2 sense pairs
-Xsensep cx outp sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong inversion, linear over 0.3 V
-Xrefa cy vcm sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong inversion, linear over 0.3 V
-Xsensen cx outn sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong inversion, linear over 0.3 V
-Xrefb cy vcm sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong inversion, linear over 0.3 V
+Xsensep cx outp sa vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong inversion, linear over the small o2 swing, twice the gm of 1/4
+Xrefa cy vcm sa vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong inversion, linear over the small o2 swing, twice the gm of 1/4
+Xsensen cx outn sb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong inversion, linear over the small o2 swing, twice the gm of 1/4
+Xrefb cy vcm sb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong inversion, linear over the small o2 swing, twice the gm of 1/4
 Xdiodex cx cx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ balances the sense drains
 Xdiodey cy cy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ LVT leaves sense drain headroom at ss_cold
 
 * Zero resistor and C2
-Xrzp outp zp vss sky130_fd_pr__res_high_po w=1.41 l=46.1 $ Rz 10.9 kOhm
-Xrzn outn zn vss sky130_fd_pr__res_high_po w=1.41 l=46.1 $ Rz 10.9 kOhm
-Xc2p1 zp vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ half of C2, 1.25 pF
-Xc2p2 zp vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ half of C2, 1.25 pF
-Xc2n1 zn vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ half of C2, 1.25 pF
-Xc2n2 zn vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ half of C2, 1.25 pF
+* Rz is kept small and C2 large, because Rz and the o2 node's own capacitance put a pole on the proportional path.
+Xrzp outp zp vss sky130_fd_pr__res_high_po w=1.41 l=6.05 $ Rz 1.67 kOhm, Rz C2 = 1.75 T
+Xrzn outn zn vss sky130_fd_pr__res_high_po w=1.41 l=6.05 $ Rz 1.67 kOhm, Rz C2 = 1.75 T
+Xc2p1 zp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one of nine 1.8 pF units
+Xc2p2 zp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one of nine 1.8 pF units
+Xc2p3 zp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one of nine 1.8 pF units
+Xc2p4 zp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one of nine 1.8 pF units
+Xc2p5 zp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one of nine 1.8 pF units
+Xc2p6 zp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one of nine 1.8 pF units
+Xc2p7 zp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one of nine 1.8 pF units
+Xc2p8 zp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one of nine 1.8 pF units
+Xc2p9 zp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one of nine 1.8 pF units
+Xc2n1 zn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one of nine 1.8 pF units
+Xc2n2 zn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one of nine 1.8 pF units
+Xc2n3 zn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one of nine 1.8 pF units
+Xc2n4 zn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one of nine 1.8 pF units
+Xc2n5 zn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one of nine 1.8 pF units
+Xc2n6 zn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one of nine 1.8 pF units
+Xc2n7 zn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one of nine 1.8 pF units
+Xc2n8 zn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one of nine 1.8 pF units
+Xc2n9 zn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one of nine 1.8 pF units
 
 * Reset switch
 Xrstinvn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter

@@ -27,6 +27,4 @@ Xqbp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3
 Xsftn qb clk s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ closes the slave loop while clk is high
 Xsftp qb clkb s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ closes the slave loop while clk is high
 
-Cw_q q vss 2f $ wire load estimate
-Cw_qb qb vss 2f $ wire load estimate
 .ends msff

@@ -18,6 +18,4 @@ Xrstp outp clks vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 Xrstdn din clks vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the previous decision from the pair drains
 Xrstdp dip clks vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears the previous decision from the pair drains
 
-Cw_outp outp vss 2f $ wire load estimate
-Cw_outn outn vss 2f $ wire load estimate
 .ends strongarm
