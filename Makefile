@@ -32,10 +32,15 @@ unit:
 # the project's tests, then the whole sign-off
 test: unit signoff
 
-# sign off the drawn core, then the modulator, and fail if either fails
+# sign off the drawn core and the modulator side by side, so that the core's short runs fill the cores
+# the loop's long runs leave idle; print the core's report after the modulator's, and fail if either fails
 signoff: layout
+	mkdir -p build
+	signoff run signoff/core.toml > build/signoff_core.log 2>&1 & core=$$!; \
 	status=0; \
-	for config in signoff/core.toml $(CONFIG); do signoff run $$config || status=1; done; \
+	signoff run $(CONFIG) || status=1; \
+	wait $$core || status=1; \
+	cat build/signoff_core.log; \
 	exit $$status
 
 clean:

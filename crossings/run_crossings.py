@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Block benches at the corner crossings
 import argparse
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -62,14 +63,14 @@ def parse_rows(text):
     return rows
 
 
-def run_one(label, config, benches, crossing, out_root, schematic, reuse):
+def run_one(label, config, benches, crossing, out_root, schematic, reuse, cores):
     """Run some benches of a configuration at one crossing and return the text signoff printed."""
     out = os.path.join(out_root, f"{label}_{crossing}")
     if reuse:
         print(f"reading {out}/crossing.log", flush=True)
         with open(os.path.join(out, "crossing.log"), encoding="utf-8") as handle:
             return handle.read()
-    command = ["signoff", "sim", config, *benches, "--corner", crossing, "--samples", "0", "-j", "2",
+    command = ["signoff", "sim", config, *benches, "--corner", crossing, "--samples", "0", "-j", str(cores),
                "--out", out] + (["--schematic"] if schematic else [])
     print("running " + " ".join(command), flush=True)
     result = subprocess.run(command, capture_output=True, text=True, check=False)
@@ -134,14 +135,19 @@ def write_document(path, corners, results, run_name, command):
                      f"runs at {' and '.join(LOOP_CROSSINGS)}, where Rz C2/T is lowest and highest.\n\n")
         handle.write("\n".join(crossing_table(corners)) + "\n\n")
         handle.write("You make this page with `make crossings`, which runs `python3 crossings/run_crossings.py` "
-                     "on two cores in about an hour. Add `--schematic` to simulate the core's schematic "
-                     "instead of its extraction, and `--reuse` to rebuild the page from the logs of the last run. "
+                     "on two cores in about two hours (`--cores` and `--jobs` give it more). Add `--schematic` to simulate "
+                     "the core's schematic instead of its extraction, and `--reuse` to rebuild the page from the logs of the last run. "
                      "The crossings are not part of CI, so the figures below are those of the last run, "
                      f"made by `{command}`, whose logs are kept under `{run_name}/`.\n\n")
         handle.write("## Results\n\n")
         handle.write("Every figure comes from `signoff sim` on the configurations in `crossings/`, which include "
                      "the project's own and add the crossings as corners. Rows held at the typical corner "
-                     "alone and the mismatch rows are left out.\n\n")
+                     "alone and the mismatch rows are left out. The Netlist column repeats what signoff printed: "
+                     "`schematic` wherever any block of the run is simulated from its schematic, as the bias, "
+                     "front end and integrators always are, and `-` for the core configuration's rows, which signoff "
+                     "judges on the extracted core (its bench takes the bias block as a plain include). Unless the "
+                     "run used `--schematic`, the core is simulated from its extraction in every bench that "
+                     "instantiates it.\n\n")
         handle.write("| Block | Bench | Crossing | Row | Figure | Limit | Value | Netlist | Met |\n")
         handle.write("|---|---|---|---|---|---|---|---|---|\n")
         handle.write("\n".join(results) + "\n")
@@ -158,18 +164,21 @@ def main(argv):
     parser.add_argument("--doc", default="doc/crossings.md", help="page to write")
     parser.add_argument("--schematic", action="store_true", help="simulate the core's schematic, not its layout")
     parser.add_argument("--reuse", action="store_true", help="read the logs of the last run instead of running")
+    parser.add_argument("--cores", type=int, default=2, help="cores for each signoff sim run")
+    parser.add_argument("--jobs", type=int, default=1, help="signoff sim runs at once")
     args = parser.parse_args(argv)
 
     _, corners = read_config("crossings/gyrerail.toml")
     results, missing = [], []
-    for label, config, benches, crossings in PLAN:
-        for crossing in crossings:
-            text = run_one(label, config, benches, crossing, args.out, args.schematic, args.reuse)
-            lines, absent = table_rows(config, benches, crossing, text)
-            results.extend(lines)
-            missing.extend(f"{name} at {crossing}" for name in absent)
-            met = sum(line.endswith("| met |") for line in lines)
-            print(f"{crossing}: {len(lines)} rows, {met} met", flush=True)
+    runs = [(label, config, benches, crossing) for label, config, benches, crossings in PLAN for crossing in crossings]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        texts = list(pool.map(lambda run: run_one(*run, args.out, args.schematic, args.reuse, args.cores), runs))
+    for (_, config, benches, crossing), text in zip(runs, texts):
+        lines, absent = table_rows(config, benches, crossing, text)
+        results.extend(lines)
+        missing.extend(f"{name} at {crossing}" for name in absent)
+        met = sum(line.endswith("| met |") for line in lines)
+        print(f"{crossing}: {len(lines)} rows, {met} met", flush=True)
 
     command = " ".join(["python3 crossings/run_crossings.py", *(arg for arg in argv if arg != "--reuse")])
     write_document(args.doc, corners, results, args.out, command)

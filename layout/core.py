@@ -8,7 +8,8 @@ OUTPUT = "build/layout/core.gds"
 
 # DAC array: each unit is a 16/8 nfet with its own 20 kOhm degeneration resistor. A group gives
 # the unit's drain, gate and source, and the strings are the rows, top to bottom and west to east,
-# with dummies (d) at both ends. Every group has its centroid on the middle unit of the middle row.
+# with dummies (d) at both ends and in the outer rows' middle. Every group has its centroid on the middle
+# unit of the middle row.
 UNIT = ("n", 16, 8)
 DEGENERATION = (1.41, 84.6)
 GROUPS = {
@@ -18,7 +19,7 @@ GROUPS = {
     "P": ("repdrain", "ibias", "srep"),
     "d": ("vss", "vss", "vss"),
 }
-ARRAY = ["dABPAPAPRPBPBPABd", "ddPBPABRdRABPAPdd", "dBAPBPAPRPBPAPBAd"]
+ARRAY = ["dABPAPAPdPBPBPABd", "ddPBPABRdRABPAPdd", "dBAPBPAPdPBPAPBAd"]
 COLUMN = 10.0
 RESISTOR_OFFSETS = (2.2, 4.6, 7.0)
 

@@ -9,8 +9,12 @@ Xmtail_ref sref ntail vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd
 Xmtail_sw ssw ntail vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 uA, slews the rail up within 0.5 us at start-up
 
 * reference amplifier, vref forced onto Rb
-Xmref_a pgate vref sref vss sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ weak inversion, nine times the first cut's area against flicker noise
-Xmref_b mref_load feedback sref vss sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches Xmref_a
+* The pair's gm peaks at ff, 1.98 V and -40 C, where the master loop had its least margin with rst low.
+* A degeneration unit in each source lowers the loop's unity-gain frequency there and keeps the slew current.
+Xmref_a pgate vref sdega vss sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ weak inversion, nine times the first cut's area against flicker noise
+Xmref_b mref_load feedback sdegb vss sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches Xmref_a
+XRref_dega sdega sref vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ 7.5 kOhm unit, cuts gm by about a quarter
+XRref_degb sdegb sref vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ matches XRref_dega
 Xpref_load mref_load mref_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long, low offset and flicker noise
 Xpref_out pgate mref_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches Xpref_load
 
@@ -32,25 +36,32 @@ Xen_out_gm eout_gm vss vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.
 Xpout_gm ibias_gm pgate sout_gm vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 40 uA, twice the master so the transconductor's large mirror charges quickly
 XRout_gma eout_gm sout_gm vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
 XRout_gmb eout_gm sout_gm vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
+* The first integrator's reference stays half a cell: its sink mirror, about 16 pF of gate, must charge
+* within the reset at start-up. The second's is a quarter cell, for power, and integrator2 mirrors it up.
 Xen_out_int1 eout_int1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ always on, matches the precharge enables
 Xpout_int1 ibias_int1 pgate sout_int1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA
 XRout_int1a eout_int1 sout_int1m vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ two units in series for half a cell
 XRout_int1b sout_int1m sout_int1 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
-Xen_out_int2 eout_int2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ always on, matches the precharge enables
-Xpout_int2 ibias_int2 pgate sout_int2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA
-XRout_int2a eout_int2 sout_int2m vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ two units in series for half a cell
-XRout_int2b sout_int2m sout_int2 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
-Xen_out_dac eout_dac vss vdd vdd sky130_fd_pr__pfet_01v8 w=42.2 l=0.5 ad=12.24 as=12.24 pd=84.98 ps=84.98 $ always on, matches the precharge enables
-Xpout_dac ibias_dac pgate sout_dac vdd sky130_fd_pr__pfet_01v8_lvt w=42.2 l=2 ad=12.24 as=12.24 pd=84.98 ps=84.98 $ about 41 uA, trimmed in design so that full scale is 0.300 V at tt
-XRout_daca eout_dac sout_dac vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
-XRout_dacb eout_dac sout_dac vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
-Xen_out_cm eout_cm vss vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ always on, matches the precharge enables
-Xpout_cm vcm pgate sout_cm vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA into Rcm
-XRout_cma eout_cm sout_cmm vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ two units in series for half a cell
-XRout_cmb sout_cmm sout_cm vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
+Xen_out_int2 eout_int2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ always on, matches the precharge enables
+Xpout_int2 ibias_int2 pgate sout_int2 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA
+XRout_int2a eout_int2 sout_int21 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ four units in series for a quarter cell
+XRout_int2b sout_int21 sout_int22 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
+XRout_int2c sout_int22 sout_int23 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
+XRout_int2d sout_int23 sout_int2 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
+Xen_out_dac eout_dac vss vdd vdd sky130_fd_pr__pfet_01v8 w=21.1 l=0.5 ad=6.12 as=6.12 pd=42.78 ps=42.78 $ always on, matches the precharge enables
+* The DAC's reference diode takes about 20.5 uA, half its first value, for power: its noise now lies
+* above the gate filter's corner, and the half sources keep their current through the doubled ratio.
+Xpout_dac ibias_dac pgate sout_dac vdd sky130_fd_pr__pfet_01v8_lvt w=21.1 l=2 ad=6.12 as=6.12 pd=42.78 ps=42.78 $ about 20.5 uA, trimmed in design so that full scale is 0.300 V at tt
+XRout_dac eout_dac sout_dac vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
+Xen_out_cm eout_cm vss vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ always on, matches the precharge enables
+Xpout_cm vcm pgate sout_cm vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA into Rcm, a quarter cell for power
+XRout_cma eout_cm sout_cm1 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ four units in series for a quarter cell
+XRout_cmb sout_cm1 sout_cm2 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
+XRout_cmc sout_cm2 sout_cm3 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
+XRout_cmd sout_cm3 sout_cm vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
 
 * precharge the DAC filter while rst is high
-* Four copies of the DAC cell add exactly four times its current on ibias_dac, for the DAC's replica diode.
+* Four copies of twice the DAC cell add exactly eight times its current on ibias_dac, for the DAC's replica diode.
 * Their gates leave pgate while rst is low, so the release does not kick the master gate, and their enables
 * stop the LVT leakage, which would otherwise add about 0.6% to the DAC current at ff_hot.
 Xrstb_p rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
@@ -59,19 +70,19 @@ Xpass_n pgate rst prechg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 Xpass_p pgate rstb prechg vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, carries no current
 Xpreoff prechg rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the copies off
 Xen_pre1 epre1 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=42.2 l=0.5 ad=12.24 as=12.24 pd=84.98 ps=84.98 $ enable, on while rst is high
-Xppre1 ibias_dac prechg spre1 vdd sky130_fd_pr__pfet_01v8_lvt w=42.2 l=2 ad=12.24 as=12.24 pd=84.98 ps=84.98 $ copy of Xpout_dac
+Xppre1 ibias_dac prechg spre1 vdd sky130_fd_pr__pfet_01v8_lvt w=42.2 l=2 ad=12.24 as=12.24 pd=84.98 ps=84.98 $ twice Xpout_dac, as two cells
 XRpre1a epre1 spre1 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
 XRpre1b epre1 spre1 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
 Xen_pre2 epre2 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=42.2 l=0.5 ad=12.24 as=12.24 pd=84.98 ps=84.98 $ enable, on while rst is high
-Xppre2 ibias_dac prechg spre2 vdd sky130_fd_pr__pfet_01v8_lvt w=42.2 l=2 ad=12.24 as=12.24 pd=84.98 ps=84.98 $ copy of Xpout_dac
+Xppre2 ibias_dac prechg spre2 vdd sky130_fd_pr__pfet_01v8_lvt w=42.2 l=2 ad=12.24 as=12.24 pd=84.98 ps=84.98 $ twice Xpout_dac, as two cells
 XRpre2a epre2 spre2 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
 XRpre2b epre2 spre2 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
 Xen_pre3 epre3 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=42.2 l=0.5 ad=12.24 as=12.24 pd=84.98 ps=84.98 $ enable, on while rst is high
-Xppre3 ibias_dac prechg spre3 vdd sky130_fd_pr__pfet_01v8_lvt w=42.2 l=2 ad=12.24 as=12.24 pd=84.98 ps=84.98 $ copy of Xpout_dac
+Xppre3 ibias_dac prechg spre3 vdd sky130_fd_pr__pfet_01v8_lvt w=42.2 l=2 ad=12.24 as=12.24 pd=84.98 ps=84.98 $ twice Xpout_dac, as two cells
 XRpre3a epre3 spre3 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
 XRpre3b epre3 spre3 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
 Xen_pre4 epre4 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=42.2 l=0.5 ad=12.24 as=12.24 pd=84.98 ps=84.98 $ enable, on while rst is high
-Xppre4 ibias_dac prechg spre4 vdd sky130_fd_pr__pfet_01v8_lvt w=42.2 l=2 ad=12.24 as=12.24 pd=84.98 ps=84.98 $ copy of Xpout_dac
+Xppre4 ibias_dac prechg spre4 vdd sky130_fd_pr__pfet_01v8_lvt w=42.2 l=2 ad=12.24 as=12.24 pd=84.98 ps=84.98 $ twice Xpout_dac, as two cells
 XRpre4a epre4 spre4 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
 XRpre4b epre4 spre4 vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ degeneration unit
 
@@ -82,7 +93,7 @@ Cw_ibias_int2 ibias_int2 vss 30f $ wire load estimate
 Cw_ibias_dac ibias_dac vss 30f $ wire load estimate
 
 * common-mode reference, 11/9 of vref
-XRcm vcm vss vss sky130_fd_pr__res_high_po w=1.41 l=481 $ about 111 kOhm, 1.1 V at 10 uA after the mirror error
+XRcm vcm vss vss sky130_fd_pr__res_high_po w=1.41 l=948 $ about 219 kOhm, 1.1 V at 5 uA after the quarter cell's mirror error
 Xcm_decap vss vcm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.9 pF, absorbs CMFB kickback
 Cw_vcm vcm vss 50f $ wire load estimate
 

@@ -1,12 +1,10 @@
 * Gated current DAC
 .subckt dac dacp dacn gate_ap gate_an gate_bp gate_bn ibias rst vdd vss
 
-* reference diode, 40 uA in four units
-Xref ibias ibias sref vss sky130_fd_pr__nfet_01v8 w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ four 16/8 units, large area against flicker noise
+* reference diode, 20 uA in two units; the gate filter removes its noise above about 0.8 kHz
+Xref ibias ibias sref vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ two 16/8 units, 10 uA each like every unit of the array
 Xrref1 sref vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ 20 kOhm unit, 0.2 V degeneration
 Xrref2 sref vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ 20 kOhm unit
-Xrref3 sref vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ 20 kOhm unit
-Xrref4 sref vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ 20 kOhm unit
 
 * filter the half sources' gate, corner near 0.8 kHz
 * Its kT/C on about 100 pF, with the half sources' gates, is the largest term this filter leaves in band.
@@ -52,13 +50,13 @@ Xcfilt23 vss filt vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.
 Xcfilt24 vss filt vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MOS capacitor unit
 
 * precharge the filter while rst is high
-* While rst is high the bias block adds four copies of the reference current on ibias. The replica has four
+* While rst is high the bias block adds eight times the reference current on ibias. The replica has eight
 * times the reference units, so the filtered gate settles onto the reference voltage through the bypass.
 Xrstb_p rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
 Xrstb_n rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ inverter
 Xbypass_n ibias rst filt vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ LVT, passes the 1 V gate at ss_cold
 Xbypass_p ibias rstb filt vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ LVT, with the NMOS about 1 kOhm
-Xrep repdrain ibias srep vss sky130_fd_pr__nfet_01v8 w=256 l=8 ad=74.24 as=74.24 pd=512.58 ps=512.58 $ sixteen 16/8 units, four times Xref
+Xrep repdrain ibias srep vss sky130_fd_pr__nfet_01v8 w=256 l=8 ad=74.24 as=74.24 pd=512.58 ps=512.58 $ sixteen 16/8 units, eight times Xref
 Xrrep1 srep vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ 20 kOhm unit
 Xrrep2 srep vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ 20 kOhm unit
 Xrrep3 srep vss vss sky130_fd_pr__res_high_po w=1.41 l=84.6 $ 20 kOhm unit

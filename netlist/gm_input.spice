@@ -2,9 +2,9 @@
 .subckt gm_input inp inn outp outn ibias vdd vss
 
 * terminate and mirror ibias
-* Every NMOS of this mirror is built from one 20 uA cell, 75/3 with a 5.2 kOhm degeneration unit (0.1 V),
+* Every NMOS of this mirror is built from one 20 uA cell, 100/2 with a 5.2 kOhm degeneration unit (0.1 V),
 * so the ratios hold through the degeneration.
-XMdiode ibias ibias sdiode vss sky130_fd_pr__nfet_01v8 w=150 l=3 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ two cells, 40 uA reference
+XMdiode ibias ibias sdiode vss sky130_fd_pr__nfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58 $ two cells, 40 uA reference
 XRdiode1 sdiode vss vss sky130_fd_pr__res_high_po w=1.41 l=21.22 $ degeneration unit
 XRdiode2 sdiode vss vss sky130_fd_pr__res_high_po w=1.41 l=21.22 $ degeneration unit
 
@@ -15,7 +15,11 @@ XRs srcp srcn vss sky130_fd_pr__res_high_po w=1.41 l=20.68 $ about 5 kOhm, sets 
 
 * sink the tails
 * The degeneration cuts each tail's noise power to about a quarter. The input sees it through Rs/2.
-XMtailp srcp ibias tailp vss sky130_fd_pr__nfet_01v8 w=825 l=3 ad=239.25 as=239.25 pd=1650.58 ps=1650.58 $ eleven cells, 220 uA, for HD3 at 125 C
+* The cell's W/L of 50 keeps the tails off the saturation edge at ss, -40 C and low resistors, where the
+* tail current is highest and the pair's sources lowest. A longer cell at the same W/L does not help.
+* Each tail is two devices, because the kit has no nfet_01v8 bin at W = 1100.
+XMtailp srcp ibias tailp vss sky130_fd_pr__nfet_01v8 w=550 l=2 ad=159.5 as=159.5 pd=1100.58 ps=1100.58 $ half of the 220 uA tail, whose current is set for HD3 at 125 C
+XMtailp2 srcp ibias tailp vss sky130_fd_pr__nfet_01v8 w=550 l=2 ad=159.5 as=159.5 pd=1100.58 ps=1100.58 $ other half
 XRtailp1 tailp vss vss sky130_fd_pr__res_high_po w=1.41 l=21.22 $ degeneration unit
 XRtailp2 tailp vss vss sky130_fd_pr__res_high_po w=1.41 l=21.22 $ degeneration unit
 XRtailp3 tailp vss vss sky130_fd_pr__res_high_po w=1.41 l=21.22 $ degeneration unit
@@ -27,7 +31,8 @@ XRtailp8 tailp vss vss sky130_fd_pr__res_high_po w=1.41 l=21.22 $ degeneration u
 XRtailp9 tailp vss vss sky130_fd_pr__res_high_po w=1.41 l=21.22 $ degeneration unit
 XRtailp10 tailp vss vss sky130_fd_pr__res_high_po w=1.41 l=21.22 $ degeneration unit
 XRtailp11 tailp vss vss sky130_fd_pr__res_high_po w=1.41 l=21.22 $ degeneration unit
-XMtailn srcn ibias tailn vss sky130_fd_pr__nfet_01v8 w=825 l=3 ad=239.25 as=239.25 pd=1650.58 ps=1650.58 $ eleven cells, 220 uA, for HD3 at 125 C
+XMtailn srcn ibias tailn vss sky130_fd_pr__nfet_01v8 w=550 l=2 ad=159.5 as=159.5 pd=1100.58 ps=1100.58 $ as XMtailp
+XMtailn2 srcn ibias tailn vss sky130_fd_pr__nfet_01v8 w=550 l=2 ad=159.5 as=159.5 pd=1100.58 ps=1100.58 $ as XMtailp2
 XRtailn1 tailn vss vss sky130_fd_pr__res_high_po w=1.41 l=21.22 $ degeneration unit
 XRtailn2 tailn vss vss sky130_fd_pr__res_high_po w=1.41 l=21.22 $ degeneration unit
 XRtailn3 tailn vss vss sky130_fd_pr__res_high_po w=1.41 l=21.22 $ degeneration unit
@@ -47,7 +52,7 @@ XMcasn outn vcasn casn casn sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 ad=34.8 as=3
 * bootstrap each cascode gate on its own pair source
 * The pair's drain then follows its source, so the pair keeps about 0.2 V of Vds at every corner and input,
 * and its DIBL no longer bends the transfer at 125 C.
-XMsinkcas casref ibias sinkcas vss sky130_fd_pr__nfet_01v8 w=37.5 l=3 ad=10.875 as=10.875 pd=75.58 ps=75.58 $ half a cell, 10 uA
+XMsinkcas casref ibias sinkcas vss sky130_fd_pr__nfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ half a cell, 10 uA
 XRsinkcas1 sinkcas sinkcas1 vss sky130_fd_pr__res_high_po w=1.41 l=21.22 $ two units in series for half a cell
 XRsinkcas2 sinkcas1 vss vss sky130_fd_pr__res_high_po w=1.41 l=21.22 $ degeneration unit
 XMcasref casref casref vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ not degenerated, the feeds need 0.3 V at ss_cold
@@ -65,7 +70,7 @@ XMbleedp casp bleedgate bleedp vdd sky130_fd_pr__pfet_01v8_lvt w=195 l=1 ad=56.5
 XMbleedn casn bleedgate bleedn vdd sky130_fd_pr__pfet_01v8_lvt w=195 l=1 ad=56.55 as=56.55 pd=390.58 ps=390.58 $ 130 uA, thirteen times XMbleedref
 
 * set the bleeder gate
-XMsinkbleed bleedgate ibias sinkbleed vss sky130_fd_pr__nfet_01v8 w=37.5 l=3 ad=10.875 as=10.875 pd=75.58 ps=75.58 $ half a cell, 10 uA
+XMsinkbleed bleedgate ibias sinkbleed vss sky130_fd_pr__nfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ half a cell, 10 uA
 XRsinkbleed1 sinkbleed sinkbleed1 vss sky130_fd_pr__res_high_po w=1.41 l=21.22 $ two units in series for half a cell
 XRsinkbleed2 sinkbleed1 vss vss sky130_fd_pr__res_high_po w=1.41 l=21.22 $ degeneration unit
 XRbleedref vdd bleedref vss sky130_fd_pr__res_high_po w=1.41 l=172.3 $ 40 kOhm

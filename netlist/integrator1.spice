@@ -8,34 +8,38 @@ XMloadp outp loadgate loadp vdd sky130_fd_pr__pfet_01v8 w=600 l=1.5 ad=174 as=17
 XMloadn outn loadgate loadn vdd sky130_fd_pr__pfet_01v8 w=600 l=1.5 ad=174 as=174 pd=1200.58 ps=1200.58 $ as XMloadp
 
 * integrate on MIM capacitors
-XCp1 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCp2 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCp3 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCp4 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCp5 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCp6 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCp7 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCp8 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCp9 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCp10 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCp11 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCp12 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCp13 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCp14 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCn1 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCn2 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCn3 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCn4 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCn5 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCn6 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCn7 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCn8 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCn9 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCn10 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCn11 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCn12 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCn13 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
-XCn14 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 14 x 1.8 pF per side
+* 27 pF a side holds the o1 peak under 120 mV at ff, 1.98 V, -40 C, low R and C, where the DAC current
+* is highest and Rz C2/T lowest.
+XCp1 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCp2 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCp3 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCp4 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCp5 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCp6 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCp7 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCp8 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCp9 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCp10 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCp11 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCp12 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCp13 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCp14 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCp15 outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCn1 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCn2 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCn3 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCn4 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCn5 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCn6 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCn7 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCn8 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCn9 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCn10 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCn11 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCn12 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCn13 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCn14 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
+XCn15 outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 15 x 1.8 pF per side
 
 * short the outputs in reset
 XMrstbp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverter

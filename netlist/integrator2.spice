@@ -2,12 +2,12 @@
 .subckt integrator2 inp inn outp outn rst vcm ibias vdd vss
 
 * Bias mirror
-Xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA diode, long for matching
-Xtailp sp ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 30 uA split tail, 3x diode
-Xtailn sn ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 30 uA split tail, 3x diode
+Xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA diode, long for matching
+Xtailp sp ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 30 uA split tail, 6x diode
+Xtailn sn ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 30 uA split tail, 6x diode
 Xsinka sa ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA sense tail
 Xsinkb sb ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA sense tail
-Xsinkr pref ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA into the PMOS reference
+Xsinkr pref ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA into the PMOS reference, twice the diode, so the loads' gate charges within the reset
 
 * Degenerated gm2 pair
 Xinp outp inp sp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ LVT for tail headroom at ss_cold, long for output resistance
