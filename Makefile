@@ -32,13 +32,14 @@ unit:
 # the project's tests, then the whole sign-off
 test: unit signoff
 
-# sign off the drawn core and the modulator side by side, so that the core's short runs fill the cores
-# the loop's long runs leave idle; print the core's report after the modulator's, and fail if either fails
+# sign off the drawn core and the modulator side by side on separate cores, two for the core's short runs
+# and six for the loop's long ones, so that no run waits on another's; print the core's report after the
+# modulator's, and fail if either fails
 signoff: layout
 	mkdir -p build
-	signoff run signoff/core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	signoff run -j 2 signoff/core.toml > build/signoff_core.log 2>&1 & core=$$!; \
 	status=0; \
-	signoff run $(CONFIG) || status=1; \
+	signoff run -j 6 $(CONFIG) || status=1; \
 	wait $$core || status=1; \
 	cat build/signoff_core.log; \
 	exit $$status

@@ -34,9 +34,8 @@ cq q 0 20f
 * A looser truncation tolerance and the KLU solver keep the run within its CPU budget, the first at
 * about 0.5% of charge. The charge tolerance is cut to 1 fC, because the latch's nodes hold only a few fC:
 * at the default 10 fC their steps went unchecked and the latch decided wrongly on inputs of up to 60 mV.
-* A relative tolerance of 2e-3 cuts the extracted core's run by about a quarter and moved one count of
-* 256 at +0.5 FS against the default (tt). KLU is used in transients only, because it breaks .noise.
-.option method=gear trtol=12 chgtol=1e-15 reltol=2e-3 klu
+* KLU is used in transients only, because it breaks .noise.
+.option method=gear trtol=12 chgtol=1e-15 klu
 
 .save v(q) v(xdut.vsw) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.vcm) i(vdd)
 .save @m.xdut.xint1.xmloadp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xint1.xmloadp.msky130_fd_pr__pfet_01v8[vdsat]

@@ -130,7 +130,9 @@ The noise row was worked at ss_cold's process at 125 C, its worst corner. Each a
 
 **DAC current still steered at the decision.** Read in the DAC current, the window closed 0.20 to 0.26 ns after the latch clock, although the clkd edge led it by 0.44 ns. The first inverter of the latch clock was made longer.
 
-**Rail excursion from a slow decision at ss_cold.** One CI run of `loop_dc` on the extraction read 21.1 mV of vsw excursion at ss_cold against the 16 mV row. A rerun of that case with reltol 1e-3 (+0.5 FS) showed the cause at about 3.93 us: the StrongARM resolved about 4 ns after clks, the flip-flop's master then took about 7 ns, and q fell inside the DAC window, so two extra switch gates charged from vsw mid-window and the rail dipped about 36 mV (1.399 to 1.363 V); the sampled span read 21.3 mV. At ss_cold clkd comes about 3.2 ns after clk (1.2 ns at tt), which leaves the latch about 4 ns before the master closes. With reltol 2e-3, which `loop_dc` now uses for its run time, the same case takes another path and reads 7.3 mV; -0.5 FS and 0 FS read about 7 mV. The event is a real limit of the retiming at the slow corner, not of the solver, and it stays open in `signoff/pending` until the flip-flop's master has more time or gain.
+**Rail excursion from a slow decision at ss_cold.** One CI run of `loop_dc` on the extraction read 21.1 mV of vsw excursion at ss_cold against the 16 mV row. A rerun of that case with reltol 1e-3 (+0.5 FS) showed the cause at about 3.93 us: the StrongARM resolved about 4 ns after clks, the flip-flop's master then took about 7 ns, and q fell inside the DAC window, so two extra switch gates charged from vsw mid-window and the rail dipped about 36 mV (1.399 to 1.363 V); the sampled span read 21.3 mV. At ss_cold clkd comes about 3.2 ns after clk (1.2 ns at tt), which leaves the latch about 4 ns before the master closes. With reltol 2e-3 the same case takes another path and reads 7.3 mV; -0.5 FS and 0 FS read about 7 mV. The event is a real limit of the retiming at the slow corner, not of the solver, and it stays open in `signoff/pending` until the flip-flop's master has more time or gain.
+
+**Relative tolerance in the loop bench.** reltol = 2e-3 cut the extracted loop's run by about a quarter, but on the core's schematic the latch then decided wrongly near zero: `loop_dc_schematic` read 2.34% FS at tt with 135 mV of peak o1 state, against 0.0% FS and 63 mV at the default 1e-3 (0.47 and 0.69 s of CPU per clock). `loop_dc` keeps the default.
 
 **Rail step at the release.** At ss_cold the rail sits at 1.4077 V in reset, reads 1.392 V at the first counted clock and settles at 1.399 V, because the dummy load in reset draws less than the drivers in operation.
 
