@@ -130,7 +130,7 @@ The noise row was worked at ss_cold's process at 125 C, its worst corner. Each a
 
 **DAC current still steered at the decision.** Read in the DAC current, the window closed 0.20 to 0.26 ns after the latch clock, although the clkd edge led it by 0.44 ns. The first inverter of the latch clock was made longer.
 
-**Rail excursion from a slow decision at ss_cold.** One CI run of `loop_dc` on the extraction read 21.1 mV of vsw excursion at ss_cold against the 16 mV row. A rerun of that case with reltol 1e-3 (+0.5 FS) showed the cause at about 3.93 us: the StrongARM resolved about 4 ns after clks, the flip-flop's master then took about 7 ns, and q fell inside the DAC window, so two extra switch gates charged from vsw mid-window and the rail dipped about 36 mV (1.399 to 1.363 V); the sampled span read 21.3 mV. At ss_cold clkd comes about 3.2 ns after clk (1.2 ns at tt), which leaves the latch about 4 ns before the master closes. With reltol 2e-3 the same case takes another path and reads 7.3 mV; -0.5 FS and 0 FS read about 7 mV. The event is a real limit of the retiming at the slow corner, not of the solver, and it stays open in `signoff/pending` until the flip-flop's master has more time or gain.
+**Rail excursion from a slow decision at ss_cold.** One CI run of `loop_dc` on the extraction read 21.1 mV of vsw excursion at ss_cold against the 16 mV row. A rerun of that case with reltol 1e-3 (+0.5 FS) showed the cause at about 3.93 us: the StrongARM resolved about 4 ns after clks, the flip-flop's master then took about 7 ns, and q fell inside the DAC window, so two extra switch gates charged from vsw mid-window and the rail dipped about 36 mV (1.399 to 1.363 V); the sampled span read 21.3 mV. At ss_cold clkd comes about 3.2 ns after clk (1.2 ns at tt), which leaves the latch about 4 ns before the master closes. With reltol 2e-3 the same case takes another path and reads 7.3 mV; -0.5 FS and 0 FS read about 7 mV. The event is a real limit of the retiming at the slow corner, not of the solver. With the final design and the default tolerance the CI run reads 34.7 mV at ss_cold (its waveform was not examined), and the row stays open in `signoff/pending` until the flip-flop's master has more time or gain.
 
 **Relative tolerance in the loop bench.** reltol = 2e-3 cut the extracted loop's run by about a quarter, but on the core's schematic the latch then decided wrongly near zero: `loop_dc_schematic` read 2.34% FS at tt with 135 mV of peak o1 state, against 0.0% FS and 63 mV at the default 1e-3 (0.47 and 0.69 s of CPU per clock). `loop_dc` keeps the default.
 
@@ -138,7 +138,7 @@ The noise row was worked at ss_cold's process at 125 C, its worst corner. Each a
 
 ## Power
 
-**Power over the row at tt.** With the drawn core in the loop, `loop_dc` at tt read 2.020 mW against 2.0 mW (extracted core, CI run of the first drawn revision); a run of the blocks' schematics at tt drew about 1.91 mW, so the drawn core's wiring adds about 42 uA. The bias block (about 0.2 mA) gave the current, not the front end. The cuts kept are: the vcm reference a quarter cell (5 uA into 219 kOhm), the second integrator's reference a quarter cell that its tails mirror up six times, and the DAC's reference diode at 20.5 uA in two units instead of 41 uA in four, which the gate filter allows because the diode's noise now lies above the filter's corner. The precharge copies keep their size, so the replica, still sixteen units, sees eight times the reference. `loop_dc` at tt then read 1.968 mW (extracted core, `signoff sim signoff/gyrerail.toml loop_dc --corner tt --samples 0`), and `noise` read 30.1, 31.2 and 28.6 uV at tt, ss_cold and ff_hot (125 C, schematic).
+**Power over the row at tt.** With the drawn core in the loop, `loop_dc` at tt read 2.020 mW against 2.0 mW (extracted core, CI run of the first drawn revision); a run of the blocks' schematics at tt drew about 1.91 mW, so the drawn core's wiring adds about 42 uA. The bias block (about 0.2 mA) gave the current, not the front end. The cuts kept are: the vcm reference a quarter cell (5 uA into 219 kOhm), the second integrator's reference a quarter cell that its tails mirror up six times, and the DAC's reference diode at 20.5 uA in two units instead of 41 uA in four, which the gate filter allows because the diode's noise now lies above the filter's corner. The precharge copies keep their size, so the replica, still sixteen units, sees eight times the reference. `loop_dc` at tt then read 1.968 mW with reltol 2e-3 (extracted core, `signoff sim signoff/gyrerail.toml loop_dc --corner tt --samples 0`) and 1.967 mW at the default tolerance (extracted core, CI run), and `noise` read 30.1, 31.2 and 28.6 uV at tt, ss_cold and ff_hot (125 C, schematic).
 
 **First integrator's reference as a quarter cell.** Its sink mirror holds about 16 pF of gate at L = 4, and at 5 uA o1 reached its common mode only near the release at ss_cold. The half sources' drains were still moving when rst fell and pulled the reference node, so the filter held a gate 0.9% high and the DAC current sat 2.8% off its rst-low value to the end of the run (`startup`, ss_cold, DAC settling 4.0 us, extracted core). The first integrator keeps half a cell.
 
