@@ -22,11 +22,11 @@ The transconductor and the DAC sum their currents on the first integrator's capa
 
 ## Results
 
-Every figure below comes from one of three runs of this revision, named in each table's Run column. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 125 C, low R and C); `noise` runs each corner at 125 C, and the mismatch samples run at tt.
+Every figure below comes from one of two runs of this revision, named in each table's Run column. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 125 C, low R and C); `noise` runs each corner at 125 C, and the mismatch samples run at tt.
 
 - CI: `.ci/run` on a clean clone of commit 52efaf5, whose circuits, benches and drawing this revision keeps (`signoff run -j 6 signoff/gyrerail.toml`), read from its logs in `build/signoff/gyrerail/spec/` as each run finished. The loop's mismatch samples 3 to 6, `o1_swing_cold` and `dac_charge` inside the modulator's configuration were still running when this page was written, so they are not in the table; CI prints them.
 - sim: `signoff sim signoff/gyrerail.toml BENCH --corner tt,ss_cold,ff_hot` on the same netlists (`bias_loop`, `cmfb1`, `cmfb2`, `integrator2_ac`, `gm_input_sweep`, `integrator1_split`, `full_scale` at tt, `startup`, `noise`).
-- core: `signoff run signoff/core.toml` on the same drawing, whose verdict was SIGNOFF FAIL only because the layout fault's patch had not yet been moved to the current array (it has been, and it makes LVS fail in a copy, `signoff run signoff/core.toml --only lvs`); DRC, LVS, extraction, every row and the timing fault passed.
+- core: `signoff run -j 2 signoff/core.toml` in the same CI run, whose verdict was SIGNOFF PASS: DRC, LVS, the extraction and every row passed, and both planted faults (the switch drivers on the undelayed clock, a half-source unit drawn as a dummy) were caught.
 
 The Core column says how the core is simulated: extracted (from `make layout` and Magic), schematic (`loop_dc_schematic` only), or none where the bench holds no core. The bias block, the front end and the integrators are always schematics. `input_noise` is an estimate from `.noise` with the DAC held steered and held split, the mean of the two spectra, because ngspice has no periodic noise analysis.
 
@@ -68,11 +68,11 @@ The core is 196 by 295 um (57,883 um²), drawn by `layout/core.py`. signoff's DR
 
 | Row | Limit | tt | ss_cold | ff_hot | Other | Core | Run |
 |---|---|---|---|---|---|---|---|
-| `core_dac_charge` | ≤ 0.5 % | 0.000233 | 0.0993 | 1.03e-05 | - | extracted | core |
-| `core_window_margin` | ≥ 0.3 ns | 1.71 | 2.56 | 1.33 | - | extracted | core |
-| `core_delta` | ≥ 0.1 and ≤ 1.25 ns | 0.36 | 0.341 | 0.395 | - | extracted | core |
-| `core_one_after_one` | ≥ -0.5 and ≤ 0.5 % | 0.118 | 0.126 | 0.044 | - | extracted | core |
-| `core_charge_share` | ≥ 0.975 and ≤ 1.025 | 0.991 | 0.997 | 0.99 | - | extracted | core |
+| `core_dac_charge` | ≤ 0.5 % | 0.000233 | 0.0993 | 1.03e-05 | - | extracted | CI |
+| `core_window_margin` | ≥ 0.3 ns | 1.71 | 2.56 | 1.33 | - | extracted | CI |
+| `core_delta` | ≥ 0.1 and ≤ 1.25 ns | 0.36 | 0.341 | 0.395 | - | extracted | CI |
+| `core_one_after_one` | ≥ -0.5 and ≤ 0.5 % | 0.118 | 0.126 | 0.044 | - | extracted | CI |
+| `core_charge_share` | ≥ 0.975 and ≤ 1.025 | 0.991 | 0.997 | 0.99 | - | extracted | CI |
 
 ### Corner crossings
 
