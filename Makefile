@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCH ?= loop_dc_schematic
 PYTHON_EXE ?= python3
 
-.PHONY: all loop bench layout unit test signoff crossings clean
+.PHONY: all loop bench layout unit test signoff crossings spectrum plots clean
 
 all: loop
 
@@ -25,6 +25,16 @@ layout:
 crossings:
 	python3 crossings/run_crossings.py
 
+# run the transistor loop with the extracted core for 8,192 clocks of a -6 dBFS tone at tt, outside CI
+spectrum: layout
+	signoff sim spectrum/gyrerail.toml spectrum --corner tt --samples 0 --out build/spectrum -j 1
+
+# make the datasheet's plots from the last sign-off runs, in a virtual environment with matplotlib
+plots:
+	python3 -m venv --system-site-packages build/plots-venv
+	build/plots-venv/bin/pip install -q matplotlib
+	build/plots-venv/bin/python doc/plots/make_plots.py
+
 # test the project's own scripts
 unit:
 	python3 -m unittest discover -s tests -v
@@ -32,14 +42,14 @@ unit:
 # the project's tests, then the whole sign-off
 test: unit signoff
 
-# sign off the drawn core and the modulator side by side on separate cores, two for the core's short runs
-# and six for the loop's long ones, so that no run waits on another's; print the core's report after the
+# sign off the drawn core and the modulator side by side on separate cores, one for the core's short runs
+# and seven for the loop's long ones, so that no run waits on another's; print the core's report after the
 # modulator's, and fail if either fails
 signoff: layout
 	mkdir -p build
-	signoff run -j 2 signoff/core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	signoff run -j 1 signoff/core.toml > build/signoff_core.log 2>&1 & core=$$!; \
 	status=0; \
-	signoff run -j 6 $(CONFIG) || status=1; \
+	signoff run -j 7 $(CONFIG) || status=1; \
 	wait $$core || status=1; \
 	cat build/signoff_core.log; \
 	exit $$status

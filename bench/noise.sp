@@ -42,6 +42,10 @@ print all > noise_split.txt
 let split_total = inoise_total
 set split_total = "$&split_total"
 
+* keep the split spectrum density for the datasheet
+setplot noise1
+wrdata noise_split_density.txt inoise_spectrum
+
 * steered: both half sources into dacn
 echo "running .noise with the DAC held steered"
 alter vgate_ap dc = 0
@@ -60,6 +64,10 @@ echo "band_high_hz = $&band_high_hz"
 echo "split_uv_rms = $&split_uv"
 echo "steered_uv_rms = $&steered_uv"
 echo "input_uv_rms = $&input_uv_rms"
+
+* keep the steered spectrum density for the datasheet
+setplot noise3
+wrdata noise_steered_density.txt inoise_spectrum
 rusage time
 .endc
 .end

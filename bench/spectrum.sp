@@ -1,0 +1,52 @@
+Gyrerail loop spectrum at -6 dBFS
+.include $ROOT/netlist/gyrerail.spice
+.include $ROOT/netlist/core.spice
+
+* Bin 13 of an 8192-clock record at 64 MHz puts the tone at 101.5625 kHz, coherent over the record.
+.param period=15.625n edge=0.1n clock_delay=1n reset_clocks=64 settle_clocks=64 counted=8192
+.param tone=101562.5 amplitude=0.15
+.param release={clock_delay + reset_clocks*period + period/2}
+.param first_count={release + settle_clocks*period + period/2 + edge/2}
+.param stop_time={first_count + (counted - 1)*period + period/4}
+.csparam period={period} counted={counted} first_count={first_count} stop_time={stop_time}
+
+* supply and reference
+vdd vdd 0 {vdd}
+vref_source vref_drive 0 0.9
+rref_source vref_drive vref 5k
+
+* -6 dBFS differential tone from 1 kOhm at 0.9 V common mode
+vinp inp_drive 0 sin(0.9 {amplitude/2} {tone})
+vinn inn_drive 0 sin(0.9 {-amplitude/2} {tone})
+rinp inp_drive inp 500
+rinn inn_drive inn 500
+
+* clock and reset from buffer-like sources
+vclk clk_drive 0 pulse(0 {vdd} {clock_delay} {edge} {edge} {period/2-edge} {period})
+rclk clk_drive clk 50
+vrst rst_drive 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0)
+rrst rst_drive rst 50
+
+xdut inp inn clk rst vref q vdd 0 gyrerail
+cq q 0 20f
+
+* the loop bench's integration settings
+.option method=gear trtol=12 chgtol=1e-15 klu
+
+.save v(q)
+
+.control
+tran 0.5n $&stop_time 0 0.5n
+
+* write q and the sampling instants for the spectrum script
+wrdata q.txt v(q)
+let vdd_now = @vdd[dc]
+echo "first_count_s = $&first_count"
+echo "period_s = $&period"
+echo "counted_clocks = $&counted"
+echo "vdd_v = $&vdd_now"
+let clocks = stop_time/period
+echo "clocks_simulated = $&clocks"
+rusage time
+.endc
+.end

@@ -1,0 +1,67 @@
+# Tests of the results tables
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import results_table  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "results_table")
+
+
+class ResultsTableTest(unittest.TestCase):
+    def setUp(self):
+        self.rows = results_table.read_rows(os.path.join(CASES, "rows.toml"))
+        self.values = results_table.read_values(os.path.join(CASES, "values.csv"))
+
+    def line(self, name):
+        text = results_table.table(self.rows, self.values)
+        return next(line for line in text.splitlines() if line.startswith(f"| `{name}`"))
+
+    def test_corners_in_their_columns(self):
+        print("placing each corner's figure in its own column")
+        self.assertIn("| 0.78 | 1.56 | 0 |", self.line("error"))
+
+    def test_worst_sample_in_both_orders(self):
+        print("picking the worst mismatch sample whatever their order")
+        self.assertIn("worst 3.1 of 3 mismatch samples", self.line("error"))
+        reordered = {"error": list(reversed(self.values["error"]))}
+        text = results_table.table(self.rows[:1], reordered)
+        self.assertIn("worst 3.1 of 3 mismatch samples", text)
+
+    def test_worst_of_a_window(self):
+        print("picking the figure furthest from the middle of a two-sided limit")
+        self.assertEqual(results_table.worst(self.rows[2], [0.99, 1.02, 0.978]), 0.978)
+        self.assertEqual(results_table.worst(self.rows[2], [0.978, 1.02, 0.99]), 0.978)
+        self.assertEqual(results_table.worst(self.rows[1], [70, 54.7, 60]), 54.7)
+
+    def test_sources(self):
+        print("naming the model, the extraction and the schematic as sources")
+        self.assertTrue(self.line("sndr").endswith("| model |"))
+        self.assertIn("(stretch)", self.line("sndr"))
+        self.assertTrue(self.line("error").endswith("| extracted |"))
+        self.assertIn("54.7 at ff_hot temp=-40", self.line("margin"))
+
+    def test_row_without_values(self):
+        print("marking a row that has no figure as not run")
+        self.assertIn("not run", results_table.table(self.rows, {}).splitlines()[2])
+
+    def test_garbled_values_fail(self):
+        print("refusing a values file with a garbled figure or no header")
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "values.csv")
+            with open(path, "w") as handle:
+                handle.write("row,where,value,unit,netlist\nerror,tt,abc,%,layout\n")
+            with self.assertRaises(ValueError):
+                results_table.read_values(path)
+            with open(path, "w") as handle:
+                handle.write("error,tt,1.0\n")
+            with self.assertRaises(ValueError):
+                results_table.read_values(path)
+        with self.assertRaises(OSError):
+            results_table.read_values(os.path.join(CASES, "missing.csv"))
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+# Results tables from a sign-off run's values
+import argparse
+import csv
+import sys
+import tomllib
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+SOURCES = {"layout": "extracted", "schematic": "schematic"}
+
+
+def read_rows(path, seen=None):
+    """Return the [[spec]] rows of a configuration and the files it includes, in order."""
+    seen = seen or set()
+    if path in seen:
+        raise ValueError(f"{path} includes itself")
+    seen.add(path)
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    rows = []
+    included = data.get("include", [])
+    for child in [included] if isinstance(included, str) else included:
+        rows += read_rows(child, seen)
+    return rows + data.get("spec", [])
+
+
+def read_values(path):
+    """Return {row: [(where, value, source)]} from a values.csv that signoff wrote."""
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise ValueError(f"{path} lacks the row, where, value and netlist columns")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except ValueError:
+                raise ValueError(f"{path}: '{line['value']}' of {line['row']} is not a number") from None
+            values.setdefault(line["row"], []).append((line["where"], value, line["netlist"]))
+    return values
+
+
+def number(value):
+    """Format a figure to three significant digits."""
+    return f"{value:.3g}"
+
+
+def limit_text(row):
+    """Return a row's limit in words."""
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']}")
+    return " and ".join(parts) + unit
+
+
+def worst(row, values):
+    """Return the value of a list that lies furthest on the failing side of the row's limit."""
+    if "max" in row and "min" not in row:
+        return max(values)
+    if "min" in row and "max" not in row:
+        return min(values)
+    middle = (row["min"] + row["max"]) / 2
+    return max(values, key=lambda value: abs(value - middle))
+
+
+def source_of(row, entries):
+    """Return what a row's figure comes from."""
+    bench = row["figure"].split(".")[0]
+    if bench == "model":
+        return "model"
+    if bench == "decimator_sim":
+        return "RTL"
+    if bench == "decimator_flow":
+        return "routed"
+    kinds = sorted({SOURCES.get(netlist, netlist) for _, _, netlist in entries})
+    return ", ".join(kinds)
+
+
+def table(rows, values):
+    """Return the markdown table of every row, one column a corner."""
+    lines = ["| Row | Limit | tt | ss_cold | ff_hot | Other | Source |", "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        entries = values.get(row["name"], [])
+        name = f"`{row['name']}`" + (" (stretch)" if row.get("stretch") else "")
+        if not entries:
+            lines.append(f"| {name} | {limit_text(row)} | - | - | - | not run | - |")
+            continue
+        cells = {where: value for where, value, _ in entries if where in CORNERS}
+        samples = [value for where, value, _ in entries if " sample " in where]
+        others = [f"{number(value)} at {where}" for where, value, _ in entries
+                  if where not in CORNERS and " sample " not in where]
+        if samples:
+            others.insert(0, f"worst {number(worst(row, samples))} of {len(samples)} mismatch samples")
+        columns = [number(cells[corner]) if corner in cells else "-" for corner in CORNERS]
+        lines.append(f"| {name} | {limit_text(row)} | {' | '.join(columns)} | {'; '.join(others) or '-'} "
+                     f"| {source_of(row, entries)} |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Print a results table from a sign-off run's values.csv")
+    parser.add_argument("config", help="the configuration, for its rows and limits")
+    parser.add_argument("values", help="spec/values.csv of the run")
+    args = parser.parse_args(argv[1:])
+    print(table(read_rows(args.config), read_values(args.values)))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(f"results_table: {error}", file=sys.stderr)
+        sys.exit(1)
