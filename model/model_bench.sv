@@ -1,0 +1,14 @@
+// Two copies of the model side by side, one with its noise and one without, for the command bench.
+// o1_quiet is the noiseless copy's first-integrator state, for its peak swing.
+module model_bench (
+  input  logic clk,
+  input  logic rst,
+  input  real  vin,
+  output logic q_noisy,
+  output logic q_quiet,
+  output real  o1_quiet
+);
+  gyrerail_corner #(.NOISE(1'b1)) noisy (.clk(clk), .rst(rst), .vin(vin), .q(q_noisy));
+  gyrerail_corner #(.NOISE(1'b0)) quiet (.clk(clk), .rst(rst), .vin(vin), .q(q_quiet));
+  assign o1_quiet = quiet.model.v1;
+endmodule
