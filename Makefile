@@ -25,9 +25,11 @@ layout:
 crossings:
 	python3 crossings/run_crossings.py
 
-# run the transistor loop with the extracted core for 8,192 clocks of a -6 dBFS tone at tt, outside CI
+# run the transistor loop with the extracted core for 8,192 clocks of a -6 dBFS tone at tt, outside CI, and
+# the noiseless model of the last sign-off run on the same record
 spectrum: layout
 	signoff sim spectrum/gyrerail.toml spectrum --corner tt --samples 0 --out build/spectrum -j 1
+	python3 tools/spectrum_compare.py --loop build/spectrum/spec/spectrum/tt --model build/signoff/gyrerail/spec/model/tt
 
 # make the datasheet's plots from the last sign-off runs, in a virtual environment with matplotlib
 plots:

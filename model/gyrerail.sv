@@ -1,33 +1,7 @@
 // Gyrerail real-number model
-//
-// The loop of the modulator as equations, stepped 64 times a clock period. Each state is a differential
-// voltage (p side less n side), each current a differential current into a pair of nodes (into the p node
-// less into the n node), and each capacitance and conductance is that of one side, so that C dv/dt = i - G v
-// holds for the differences:
-//
-//   C1 dv1/dt  = igm(vin + n_in) + idac(t) - G1 v1        first integrator, o1
-//   CO2 dv2/dt = i2(v1) - G2 v2 - (v2 - vc)/RZ            second integrator's output node, o2
-//   C2 dvc/dt  = (v2 - vc)/RZ                             C2 behind Rz
-//
-// igm and i2 are the two transconductors' DC transfers as tables, so their distortion is in the loop. The
-// latch decides on v2 - OFFSET at its clock, DELTA after the previous DAC window has closed, and the
-// flip-flop passes the decision to q at the falling clock edge. The DAC delivers its charge at a steady
-// current in a window that opens TD after that edge and lasts WINDOW. A decision that the latch has not
-// resolved when the falling edge closes the flip-flop's master reads as a zero, the latch's precharged
-// output. While rst is high the integrators sit at their reset states, which follow the input through the
-// reset switches, the DAC stays split and q is zero; the latch still decides, and the flip-flop passes that
-// decision to q at the falling edge that releases rst.
-//
-// The input noise n_in and the DAC reference's relative charge noise are seeded random sequences, one value
-// a clock period, each the sum of first-order sections and a white part fitted to a .noise spectrum. The
-// input is read at each clock edge and held for the half period that follows.
-//
-// The defaults are an ideal loop: a linear transconductor of full scale 0.3 V, ideal integrators with
-// Rz C2 = 1.75 T and no pole on o2, a DAC pulse over the second half of the period that ends at the next
-// decision, an ideal latch, a zero reset state and no noise. The model then runs with no parameter file.
 
-// The model steps its equations in order within each clock edge, so it assigns its states in turn, and
-// its file carries the name of the design it models.
+// Step the equations in order within each clock edge, so the states are assigned in turn. The file keeps
+// the name of the design that it models.
 /* verilator lint_off BLKSEQ */
 /* verilator lint_off DECLFILENAME */
 
@@ -49,6 +23,7 @@ function automatic gyrerail_gm2_table_t gyrerail_gm2_line(real slope, real span)
   return line;
 endfunction
 
+// The defaults are an ideal loop with no noise, so the model runs with no parameter file.
 module gyrerail_model #(
   // clock period, s
   parameter real T_CLK = 15.625e-9,
@@ -238,7 +213,9 @@ module gyrerail_model #(
 
   // ---- loop
 
-  // the latch's decision on v2, or a zero when it resolves after the flip-flop's master has closed
+  // latch decision on v2
+  // A decision that resolves after the falling edge has closed the flip-flop's master reads as a zero, the
+  // latch's precharged output.
   function automatic logic latch(input real v);
     real overdrive;
     real resolve;
@@ -252,7 +229,12 @@ module gyrerail_model #(
     return overdrive > 0.0;
   endfunction
 
-  // slopes of the states; without the o2 pole v2 follows vc and v1 at once and has no slope
+  // Each state is a differential voltage and each current a differential current, with C and G those of
+  // one side, so that for the differences
+  //   C1 dv1/dt  = igm(vin + n_in) + idac(t) - G1 v1        first integrator, o1
+  //   CO2 dv2/dt = i2(v1) - G2 v2 - (v2 - vc)/RZ            second integrator's output node, o2
+  //   C2 dvc/dt  = (v2 - vc)/RZ                             C2 behind Rz
+  // Without the o2 pole, v2 follows vc and v1 at once and has no slope.
   function automatic void slopes(input real a1, input real a2, input real ac, input real i_dac,
                                  output real d1, output real d2, output real dc);
     real i2;

@@ -1,11 +1,4 @@
-// Driver of model_bench: the clock, the reset and the input of one run, and the bits of both copies.
-//
-// Arguments, each key=value: dc (V) or amplitude (V peak) with tone_bin, record (clocks counted),
-// reset_clocks, skip (clocks between the release and the first counted one), noisy and quiet (bit files).
-// The clock starts high at clock 0. rst is high at the rising edges of clocks 0 to reset_clocks and falls
-// at the falling edge of clock reset_clocks, as in the loop bench; q is counted at each rising edge from
-// clock reset_clocks + 1 + skip on, before that edge. The input is read at each edge and held for the half
-// period that follows, so it takes the value at the middle of that half.
+// Model bench driver
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -53,6 +46,9 @@ double number(const std::map<std::string, std::string>& arguments, const std::st
 
 }  // namespace
 
+// rst falls at the falling edge of clock reset_clocks, as in the loop bench, and q is counted before each
+// rising edge from clock reset_clocks + 1 + skip on. The input takes its value at the middle of each half
+// period and is held over that half.
 int main(int argc, char** argv) {
     auto context = std::make_unique<VerilatedContext>();
     context->commandArgs(argc, argv);

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Readings of the model bench: figures and tables from ngspice, the noise spectra and their fits, the
-latch's resolution time, and the DC means of bitstreams with the agreement between two loops."""
+# Model bench readings
 import math
 import re
 

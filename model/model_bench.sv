@@ -1,5 +1,5 @@
-// Two copies of the model side by side, one with its noise and one without, for the command bench.
-// o1_quiet is the noiseless copy's first-integrator state, for its peak swing.
+// Noisy and noiseless model pair
+
 module model_bench (
   input  logic clk,
   input  logic rst,

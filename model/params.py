@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
-"""Parameter file of the real-number model: its reader, its writer, and the corner's SystemVerilog wrapper.
+# Model parameter file
 
-A parameter file holds one parameter a line, `NAME = value` or `NAME = v1 v2 ...` for a table, with the
-names and units of the model's parameters in model/gyrerail.sv. Lines starting with # are comments. Every
-parameter must be there once, with the model's count of values, each a finite number within its bounds.
-"""
+# One parameter a line, NAME = value or NAME = v1 v2 ... for a table, named as in model/gyrerail.sv, with
+# # starting a comment. Every parameter must appear once, with its count of values, each within its bounds.
 import math
 import re
 

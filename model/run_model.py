@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: the real-number model with this corner's parameters, against the transistor loop.
-
-Run by signoff once a corner, from the project's root, with SIGNOFF_HEADER, SIGNOFF_NETLIST (the blocks and
-the drawn core's extraction), SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP and SIGNOFF_SEED set.
-Every file it writes goes into SIGNOFF_DIR. In order it
-  1. runs the block decks of bench/model/ with ngspice, one at a time, and takes the model's parameters
-     from them: the transconductors' DC transfers, both integrators' leakage, C2, Rz and the o2 node's
-     capacitance, the DAC's charges and window, the latch's offset and resolution time, the reset state,
-     and the input and DAC reference noise spectra;
-  2. writes them to model_params.txt, reads that file back, and builds the model with Verilator;
-  3. runs the model on a coherent -6 dBFS tone near 100 kHz for 65,536 clocks, with its noise and without,
-     and prints the SNDR and the SQNR over 0 to 500 kHz;
-  4. runs the 256-clock DC test from reset at -0.5, 0 and +0.5 FS on the noiseless model and on the
-     transistor loop (bench/loop_dc.sp with the extracted core), and prints the largest gap between their
-     bitstream means in percent of full scale.
-It exits non-zero when a simulation fails or a figure it needs is missing.
-"""
+# Model bench at one corner
 import os
 import re
 import resource

@@ -1,8 +1,4 @@
-# Tests of the real-number model as built by Verilator: the ideal loop against an independent figure
-#
-# These tests build the model once with Verilator (about 10 s on three cores) and run it for a few
-# seconds more. They are not skipped: they are the only check of the model's equations that needs no
-# transistor run.
+# Tests of the Verilator-built model against an independent ideal loop
 import os
 import shutil
 import subprocess
