@@ -171,3 +171,11 @@ The noise row was worked at ss_cold's process at 125 C, its worst corner. Each a
 **Inner nets of the drawn core.** signoff names the inner nets of a matched extraction from the schematic (xdac_sdeg_a) and rewrites a probe only where the deck instantiates the core itself. `startup` therefore wires the modulator's blocks at the top of its deck, as the top level does.
 
 **The schematic loop with a drawn core.** Every deck that instantiates the core gets its extraction. `loop_dc_schematic` is therefore a command bench (`tools/run_schematic.sh`) that includes the core's schematic itself.
+
+## Model and decimator
+
+**Means read from a log.** The model bench first took the transistor loop's means as printed by ngspice, to six digits, and the agreement read 5e-5 % FS where both loops gave the same bits (`model`, tt). The bench now rounds a printed mean to the count of ones over 256 clocks that it stands for, and refuses a value that lies near no count.
+
+**SQNR of one record.** The model's SQNR at -6 dBFS moves by about 0.7 dB with small changes to its parameters on one 65,536-clock record. A hand run with other ngspice settings for the block decks gave 68.97 dB at tt, against 70.49 dB from the bench. The rows are judged on the bench's own record at a fixed seed.
+
+**Decimator adders.** With the flow's default synthesis, ABC turned the 19-bit adders into ripple chains and the slow corner's setup slack was 3.05 ns (`decimator_flow`). SYNTH_ARGS = -noabc keeps the parallel-prefix adders, and the slack is 5.42 ns.
