@@ -62,6 +62,26 @@ class ResultsTableTest(unittest.TestCase):
         with self.assertRaises(OSError):
             results_table.read_values(os.path.join(CASES, "missing.csv"))
 
+    def test_run_folders(self):
+        print("reading figures from run folders, each row from its own runs")
+        with tempfile.TemporaryDirectory() as folder:
+            logs = {"tt": "error_pct = 0.5\n", "tt_sample_1": "error_pct = 2.5\n",
+                    "tt_sample_2": "error_pct = 1.5\n", "ff_hot": "error_pct = 0.25\nerror_pct = 1.0\n"}
+            for name, text in logs.items():
+                os.makedirs(os.path.join(folder, "spec", "loop", name))
+                with open(os.path.join(folder, "spec", "loop", name, "run.log"), "w") as handle:
+                    handle.write(text)
+            rows = [{"name": "error", "figure": "loop.error_pct", "max": 4.5},
+                    {"name": "error_mismatch", "figure": "loop.error_pct", "max": 4.5, "samples": 2}]
+            values = results_table.read_runs(folder, rows)
+            self.assertEqual(sorted(values["error"]), [("ff_hot", 1.0, "schematic"), ("tt", 0.5, "schematic")])
+            self.assertEqual(sorted(where for where, _, _ in values["error_mismatch"]),
+                             ["tt sample 1", "tt sample 2"])
+            with open(os.path.join(folder, "spec", "loop", "tt", "run.log"), "w") as handle:
+                handle.write("error_pct = abc\n")
+            with self.assertRaises(ValueError):
+                results_table.read_runs(folder, rows)
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -2,6 +2,9 @@
 # Results tables from a sign-off run's values
 import argparse
 import csv
+import glob
+import os
+import re
 import sys
 import tomllib
 
@@ -37,6 +40,53 @@ def read_values(path):
             except ValueError:
                 raise ValueError(f"{path}: '{line['value']}' of {line['row']} is not a number") from None
             values.setdefault(line["row"], []).append((line["where"], value, line["netlist"]))
+    return values
+
+
+def where_of(folder):
+    """Return the place of a run folder in the words of values.csv (tt sample 1, ff_hot temp=-40)."""
+    name = os.path.basename(folder.rstrip("/"))
+    return name.replace("_sample_", " sample ").replace("_temp_", " temp=")
+
+
+def netlist_of(folder):
+    """Return layout when a run simulated the drawn core's extraction, else schematic."""
+    path = os.path.join(folder, "cells.spice")
+    if not os.path.exists(path):
+        return "schematic"
+    with open(path, encoding="utf-8", errors="replace") as handle:
+        text = handle.read().lower()
+    extracted = ".subckt core " in text and ".subckt strongarm " not in text
+    return "layout" if extracted else "schematic"
+
+
+def read_runs(base, rows):
+    """Return {row: [(where, value, source)]} from the logs of the finished runs under base/spec/."""
+    values = {}
+    for row in rows:
+        bench, name = row["figure"].split(".", 1)
+        pattern = re.compile(rf"^{re.escape(name)} = (\S+)\s*$", re.MULTILINE)
+        for folder in sorted(glob.glob(os.path.join(base, "spec", bench, "*", ""))):
+            where = where_of(folder)
+            corner = where.split(" ")[0]
+            if row.get("corners") and corner not in row["corners"]:
+                continue
+            if ("temp=" in where) != ("at" in row):
+                continue
+            if (" sample " in where) != ("samples" in row):
+                continue
+            text = ""
+            for log in ("post.log", "run.log", "command.log"):
+                if os.path.exists(os.path.join(folder, log)):
+                    with open(os.path.join(folder, log), encoding="utf-8", errors="replace") as handle:
+                        text += handle.read()
+            found = pattern.findall(text)
+            if found:
+                try:
+                    value = float(found[-1])
+                except ValueError:
+                    raise ValueError(f"{folder}: '{found[-1]}' of {name} is not a number") from None
+                values.setdefault(row["name"], []).append((where, value, netlist_of(folder)))
     return values
 
 
@@ -103,9 +153,13 @@ def table(rows, values):
 def main(argv):
     parser = argparse.ArgumentParser(description="Print a results table from a sign-off run's values.csv")
     parser.add_argument("config", help="the configuration, for its rows and limits")
-    parser.add_argument("values", help="spec/values.csv of the run")
+    parser.add_argument("values", help="spec/values.csv of the run, or with --runs the run's folder")
+    parser.add_argument("--runs", action="store_true",
+                        help="read the figures from the logs of each finished run instead of values.csv")
     args = parser.parse_args(argv[1:])
-    print(table(read_rows(args.config), read_values(args.values)))
+    rows = read_rows(args.config)
+    values = read_runs(args.values, rows) if args.runs else read_values(args.values)
+    print(table(rows, values))
     return 0
 
 
