@@ -82,6 +82,15 @@ class ResultsTableTest(unittest.TestCase):
             with self.assertRaises(ValueError):
                 results_table.read_runs(folder, rows)
 
+    def test_key_table(self):
+        print("giving the least, typical and greatest figure of a chosen row")
+        text = results_table.key_table(self.rows, self.values, [("share", "Charge share")])
+        self.assertIn("| Charge share | 0.978 | 0.99 | 1.02 |", text)
+        with self.assertRaises(ValueError):
+            results_table.key_table(self.rows, self.values, [("missing", "Missing")])
+        with self.assertRaises(ValueError):
+            results_table.key_table(self.rows, {}, [("share", "Charge share")])
+
 
 if __name__ == "__main__":
     unittest.main()

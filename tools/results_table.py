@@ -150,16 +150,42 @@ def table(rows, values):
     return "\n".join(lines)
 
 
+def key_table(rows, values, names):
+    """Return a datasheet table of chosen rows: least, typical (tt) and greatest figure over every run."""
+    by_name = {row["name"]: row for row in rows}
+    lines = ["| Parameter | Min | Typ | Max | Unit | Limit | Source |", "|---|---|---|---|---|---|---|"]
+    for name, label in names:
+        if name not in by_name:
+            raise ValueError(f"no row named {name}")
+        row = by_name[name]
+        entries = values.get(name, [])
+        if not entries:
+            raise ValueError(f"row {name} has no figure")
+        figures = [value for _, value, _ in entries]
+        typical = [value for where, value, _ in entries if where.split(" ")[0] == "tt" and " sample " not in where]
+        cells = [number(min(figures)), number(typical[0]) if typical else "-", number(max(figures))]
+        lines.append(f"| {label} | {' | '.join(cells)} | {row.get('unit', '')} | {limit_text(row)} "
+                     f"| {source_of(row, entries)} |")
+    return "\n".join(lines)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="Print a results table from a sign-off run's values.csv")
     parser.add_argument("config", help="the configuration, for its rows and limits")
     parser.add_argument("values", help="spec/values.csv of the run, or with --runs the run's folder")
+    parser.add_argument("--keys", help="a datasheet table of these rows, as row=label pairs split by ;")
     parser.add_argument("--runs", action="store_true",
                         help="read the figures from the logs of each finished run instead of values.csv")
     args = parser.parse_args(argv[1:])
     rows = read_rows(args.config)
     values = read_runs(args.values, rows) if args.runs else read_values(args.values)
-    print(table(rows, values))
+    if args.keys:
+        names = [tuple(pair.split("=", 1)) for pair in args.keys.split(";") if pair.strip()]
+        if any(len(pair) != 2 for pair in names):
+            raise ValueError("--keys takes row=label pairs split by ;")
+        print(key_table(rows, values, names))
+    else:
+        print(table(rows, values))
     return 0
 
 
