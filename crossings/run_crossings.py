@@ -16,6 +16,7 @@ PLAN = [
     ("blocks", "crossings/gyrerail.toml", BLOCK_BENCHES, CROSSINGS),
     ("core", "crossings/core.toml", ["dac_charge"], CROSSINGS),
     ("loop", "crossings/gyrerail.toml", ["loop_dc"], LOOP_CROSSINGS),
+    ("model", "crossings/gyrerail.toml", ["model"], LOOP_CROSSINGS),
 ]
 BLOCKS = {
     "gm_input_sweep": "gm_input",
@@ -27,6 +28,7 @@ BLOCKS = {
     "dac_charge": "core",
     "startup": "modulator",
     "loop_dc": "modulator",
+    "model": "model",
 }
 ROW_LINE = re.compile(r"^row (\w+), (.+?): (\S+)(?: [^(]*)? \((.+?)\) at (\w+)")
 
@@ -132,7 +134,7 @@ def write_document(path, corners, results, run_name, command):
         handle.write("The CI corners pair each process with its own supply, temperature and passive corner. "
                      "The crossings below combine them the other way, within the ranges of the specification, "
                      "and each block's shortest bench runs once at each of them. The whole loop (`loop_dc`) "
-                     f"runs at {' and '.join(LOOP_CROSSINGS)}, where Rz C2/T is lowest and highest.\n\n")
+                     f"and the model (`model`) run at {' and '.join(LOOP_CROSSINGS)}, where Rz C2/T is lowest and highest.\n\n")
         handle.write("\n".join(crossing_table(corners)) + "\n\n")
         handle.write("You make this page with `make crossings`, which runs `python3 crossings/run_crossings.py` "
                      "on two cores in about two hours (`--cores` and `--jobs` give it more). Add `--schematic` to simulate "

@@ -24,17 +24,17 @@ First review
      - A DAC pulse running past the next decision lost 4 to 7 dB of SQNR at the corners.
      - Serious
      - The latch is clocked by ``clks``, about 0.44 ns after the window closes, so every pulse ends before the next decision and td drops out of the loop.
-     - ``dac_charge`` prints delta and td - tcq. The model's SQNR is not built yet.
+     - ``dac_charge`` prints delta and td - tcq. The ``model`` bench prints SQNR beside SNDR at every corner (row ``model_sndr``).
    * - 3
      - The DAC reference branch's noise was missing from the budget, and a split-state noise run hides it.
      - Serious
-     - ``noise`` runs with the DAC held steered and held split and reports the mean. A filter on the mirror gate could not settle within the start-up time once reset released it, so the first cut has none, and the reference noise dominates the steered state. Still open.
-     - ``noise`` at every corner, at 125 C. Row ``input_noise`` is pending.
+     - ``noise`` runs with the DAC held steered and held split and reports the mean. The DAC mirror gate is filtered by 2 MOhm and about 100 pF, which ``rst`` precharges from a replica, and the model puts the reference's share on the DAC charge.
+     - ``noise`` at every corner, at 125 C (row ``input_noise``).
    * - 4
      - The noise budget was worked at nominal Gm, not at the slow, hot, low-supply corner.
      - Serious
-     - The noise row runs every corner at 125 C. The figure is above 35 uV. Still open.
-     - ``noise``, pending.
+     - The noise row runs every corner at 125 C, and the front end was rebuilt for it (see the design notes).
+     - ``noise`` (row ``input_noise``).
    * - 5
      - The first integrator's loads could not have both their noise share and their headroom.
      - Serious
@@ -48,8 +48,8 @@ First review
    * - 7
      - ``dac_charge`` could not tell the gated DAC from plain retiming.
      - Moderate
-     - The bench prints the charge of a one after a one against one after a zero, and td - tcq. The planted fault is not built yet.
-     - ``dac_charge``. The fault is listed as not built.
+     - The bench prints the charge of a one after a one against one after a zero, and td - tcq. The planted fault wires the switch drivers to the undelayed clock.
+     - ``dac_charge`` in ``signoff/core.toml`` (row ``core_one_after_one``), fault ``core_timing``.
    * - 8
      - The first integrator swings most at low passives, not at ss_cold.
      - Moderate
@@ -147,12 +147,12 @@ The first cut was read and run at tt, and the plan for the drawn core, the noise
      - Rz C2/T spans 1.31 to 2.30 at the crossings, beyond the 1.4 to 2.2 of the behavioural sweep.
      - Moderate
      - No change of design. The crossings are run and recorded.
-     - ``make crossings`` (``doc/crossings.md``), with ``loop_dc`` at ff 1.98 V -40 C and ss 1.62 V 125 C.
+     - ``make crossings`` (``doc/crossings.md``), with ``loop_dc`` and ``model`` at ff 1.98 V -40 C and ss 1.62 V 125 C.
    * - 18
      - The o2 node's own capacitance, about 190 fF a side, put a pole of 0.13 T on the proportional path, which cost about 7 dB of noise shaping.
      - Serious
      - Rz is 1.67 kOhm and C2 16.4 pF a side, so Rz C2/T stays at 1.75 and Rz C_o2/T is about 0.02.
-     - ``integrator2_ac`` at every corner (rows ``integrator2_zero_pole`` and ``integrator2_leakage``); ``o1_swing``.
+     - ``integrator2_ac`` at every corner (rows ``integrator2_zero_pole`` and ``integrator2_leakage``); ``o1_swing``; the model carries the o2 pole, and ``make spectrum`` sets its spectrum beside the transistor loop's.
 
 Review of the noise plan
 ------------------------
