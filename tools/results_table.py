@@ -8,23 +8,16 @@ import re
 import sys
 import tomllib
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "crossings"))
+import run_crossings  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 SOURCES = {"layout": "extracted", "schematic": "schematic"}
 
 
-def read_rows(path, seen=None):
+def read_rows(path):
     """Return the [[spec]] rows of a configuration and the files it includes, in order."""
-    seen = seen or set()
-    if path in seen:
-        raise ValueError(f"{path} includes itself")
-    seen.add(path)
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
-    rows = []
-    included = data.get("include", [])
-    for child in [included] if isinstance(included, str) else included:
-        rows += read_rows(child, seen)
-    return rows + data.get("spec", [])
+    return list(run_crossings.read_config(path)[0].values())
 
 
 def read_values(path):
