@@ -91,6 +91,14 @@ class ResultsTableTest(unittest.TestCase):
         with self.assertRaises(ValueError):
             results_table.key_table(self.rows, {}, [("share", "Charge share")])
 
+    def test_two_figures_at_one_corner(self):
+        print("keeping the worse of two figures printed at one corner, in both orders")
+        for pair in ([("tt", 69.7, "layout"), ("tt", 60.5, "layout")], [("tt", 60.5, "layout"), ("tt", 69.7, "layout")]):
+            text = results_table.table(self.rows[1:2], {"margin": pair})
+            self.assertIn("| 60.5 | - | - |", text)
+            keys = results_table.key_table(self.rows, {"margin": pair}, [("margin", "Margin")])
+            self.assertIn("| Margin | 60.5 | 60.5 | 69.7 |", keys)
+
 
 if __name__ == "__main__":
     unittest.main()

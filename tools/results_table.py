@@ -131,10 +131,12 @@ def table(rows, values):
         if not entries:
             lines.append(f"| {name} | {limit_text(row)} | - | - | - | not run | - |")
             continue
-        cells = {where: value for where, value, _ in entries if where in CORNERS}
+        cells = {corner: worst(row, [value for where, value, _ in entries if where == corner])
+                 for corner in CORNERS if any(where == corner for where, _, _ in entries)}
         samples = [value for where, value, _ in entries if " sample " in where]
-        others = [f"{number(value)} at {where}" for where, value, _ in entries
-                  if where not in CORNERS and " sample " not in where]
+        places = sorted({where for where, _, _ in entries if where not in CORNERS and " sample " not in where})
+        others = [f"{number(worst(row, [value for where, value, _ in entries if where == place]))} at {place}"
+                  for place in places]
         if samples:
             others.insert(0, f"worst {number(worst(row, samples))} of {len(samples)} mismatch samples")
         columns = [number(cells[corner]) if corner in cells else "-" for corner in CORNERS]
@@ -156,7 +158,7 @@ def key_table(rows, values, names):
             raise ValueError(f"row {name} has no figure")
         figures = [value for _, value, _ in entries]
         typical = [value for where, value, _ in entries if where.split(" ")[0] == "tt" and " sample " not in where]
-        cells = [number(min(figures)), number(typical[0]) if typical else "-", number(max(figures))]
+        cells = [number(min(figures)), number(worst(row, typical)) if typical else "-", number(max(figures))]
         lines.append(f"| {label} | {' | '.join(cells)} | {row.get('unit', '')} | {limit_text(row)} "
                      f"| {source_of(row, entries)} |")
     return "\n".join(lines)
