@@ -69,7 +69,7 @@ def plot_noise(modulator):
         axes.loglog(split[:, 0], density * 1e9, label=f"{corner}, 125 C")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/rtHz)")
-    axes.set_title("Input-referred noise, .noise estimate, mean of split and steered DAC")
+    axes.set_title("Input-referred noise at 125 C, .noise estimate")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
     save(figure, "input_noise.png")
@@ -85,7 +85,7 @@ def plot_dac_charge(core):
         if len(points) < 2:
             raise ValueError(f"dac_charge at {corner} printed no charge against overdrive")
         overdrive, change = zip(*points)
-        axes.semilogx(np.array(overdrive) * 1e3, change, marker="o", label=corner)
+        axes.semilogx(np.array(overdrive) * 1e3, change, marker="o", markersize=8 - 2 * CORNERS.index(corner), label=corner)
     axes.set_xlabel("overdrive from the latch trip point (mV)")
     axes.set_ylabel("charge change from 0.1 mV (ppm)")
     axes.set_title("DAC charge of a one against latch overdrive, extracted core")

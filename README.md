@@ -4,7 +4,7 @@ Gyrerail is a second-order continuous-time delta-sigma modulator on SKY130 for o
 
 Its feedback path is insensitive to latch metastability. A StrongARM latch decides, a master-slave flip-flop retimes the decision, and a return-to-zero current-steering DAC is gated to the second half of each clock period, after the flip-flop has settled. The charge of each DAC pulse therefore does not depend on how long the latch took to resolve, as long as the flip-flop settles before the window opens (see the open item on the slow corner below).
 
-This release is the whole loop at transistor level. The core (clock buffers and delay line, latch, flip-flop, DAC gate, DAC with its reference and filter, and the switch-rail decoupling) is drawn by one klayout.db script and simulated from its extraction in every bench that instantiates it. The real-number model, the sinc3 decimator, the datasheet and two of the four planted faults are not built yet, and stand in `signoff/pending`.
+This release is the whole product. The loop is at transistor level, and the core (clock buffers and delay line, latch, flip-flop, DAC gate, DAC with its reference and filter, and the switch-rail decoupling) is drawn by one klayout.db script and simulated from its extraction in every bench that instantiates it. A real-number SystemVerilog model of the loop takes its parameters from block runs at each corner, a sinc3 decimate-by-64 filter on sky130_fd_sc_hd turns the bitstream into 19-bit words at 1 MHz, and `doc/datasheet.md` describes the IP for integration.
 
 ## Block diagram
 
@@ -22,67 +22,81 @@ The transconductor and the DAC sum their currents on the first integrator's capa
 
 ## Results
 
-Every figure below comes from one of two runs of this revision, named in each table's Run column. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 125 C, low R and C); `noise` runs each corner at 125 C, and the mismatch samples run at tt.
-
-- CI: `.ci/run` on a clean clone of commit 52efaf5, whose circuits, benches and drawing this revision keeps (`signoff run -j 6 signoff/gyrerail.toml`), read from its logs in `build/signoff/gyrerail/spec/` as each run finished. The loop's mismatch samples 3 to 6, `o1_swing_cold` and `dac_charge` inside the modulator's configuration were still running when this page was written, so they are not in the table; CI prints them.
-- sim: `signoff sim signoff/gyrerail.toml BENCH --corner tt,ss_cold,ff_hot` on the same netlists (`bias_loop`, `cmfb1`, `cmfb2`, `integrator2_ac`, `gm_input_sweep`, `integrator1_split`, `full_scale` at tt, `startup`, `noise`).
-- core: `signoff run -j 2 signoff/core.toml` in the same CI run, whose verdict was SIGNOFF PASS: DRC, LVS, the extraction and every row passed, and both planted faults (the switch drivers on the undelayed clock, a half-source unit drawn as a dummy) were caught.
-
-The Core column says how the core is simulated: extracted (from `make layout` and Magic), schematic (`loop_dc_schematic` only), or none where the bench holds no core. The bias block, the front end and the integrators are always schematics. `input_noise` is an estimate from `.noise` with the DAC held steered and held split, the mean of the two spectra, because ngspice has no periodic noise analysis.
+Every figure below comes from one CI run, `.ci/run` with an empty HOME on a clean clone of commit 65e0432, which holds this revision's circuits, benches, model and logic; the commits after it change comments, documents, the scripts that write them and `make spectrum` only. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 125 C, low R and C); `noise` runs each corner at 125 C, and the mismatch samples run at tt. The Source column says what each figure was simulated on: extracted (the drawn core's extraction, the other blocks as schematics), schematic, model (the real-number model with parameters from its own block runs at that corner), RTL (the decimator in Verilator and Icarus) or routed (the decimator after OpenROAD). The tables were made by `tools/results_table.py` from the logs of the runs of the modulator's configuration (`--runs`, so that the Source column can tell the drawn core's extraction from a schematic) and from `spec/values.csv` of the core's configuration.
 
 ### The modulator (`signoff/gyrerail.toml`)
 
-| Row | Limit | tt | ss_cold | ff_hot | Other | Core | Run |
-|---|---|---|---|---|---|---|---|
-| `dc_error_schematic` | ≤ 2.0 % FS | 0 | - | - | - | schematic | CI |
-| `dc_error` | ≤ 4.5 % FS | 0.781 | 0.781 | 1.56 | - | extracted | CI |
-| `dc_error_mismatch` | ≤ 4.5 % FS | - | - | - | worst 1.56 of 2 mismatch samples at tt | extracted | CI |
-| `power` | ≤ 2.0 mW | 1.97 | - | - | - | extracted | CI |
-| `cmfb1_phase_margin` | ≥ 50 deg | 64.6 | 66.9 | 60.7 | - | none | sim |
-| `cmfb2_phase_margin` | ≥ 50 deg | 91.5 | 95.8 | 87.6 | - | extracted | sim |
-| `bias_phase_margin` | ≥ 50 deg | 60.5 | 62.6 | 60.3 | - | extracted | sim |
-| `startup` | ≤ 2.0 us | 1.72 | 1.80 | 1.45 | - | extracted | sim |
-| `input_noise` | ≤ 35 uV | 30.1 | 31.2 | 28.6 | - | none | sim |
-| `full_scale_typical` | ≥ -1.0 and ≤ 1.0 % | 0.284 | - | - | - | extracted | sim |
-| `input_gm_flatness` | ≤ 1.0 % | 0.121 | 0.145 | 0.269 | - | none | sim |
-| `input_headroom` | ≥ 0.03 V | 0.101 | 0.116 | 0.0735 | - | none | sim |
-| `tail_headroom` | ≥ 0.15 V | 0.294 | 0.228 | 0.375 | - | none | sim |
-| `tail_saturation` | ≥ 0.03 V | 0.121 | 0.0721 | 0.178 | - | none | sim |
-| `input_hd3` | ≤ -75 dBc | -82.7 | -90.3 | -76.9 | - | none | sim |
-| `integrator1_leakage` | ≥ 100 | 903 | 685 | 818 | - | none | sim |
-| `switch_rail_phase_margin` | ≥ 50 deg | 60.8 | 67.6 | 66.5 | - | extracted | sim |
-| `startup_reached` | ≥ 1 | 1.00 | 1.00 | 1.00 | - | extracted | sim |
-| `startup_dac_current` | ≤ 2.0 us | 0.75 | 1.02 | 0.563 | - | extracted | sim |
-| `o1_swing` | ≤ 120 mV | 56.5 | 38.3 | 79.1 | - | extracted | CI |
-| `load_headroom` | ≥ 0.05 V | 0.359 | 0.222 | 0.501 | - | extracted | CI |
-| `integrator2_zero_pole` | ≤ 0.03 | 0.0206 | 0.0239 | 0.0179 | - | extracted | sim |
-| `integrator2_leakage` | ≥ 50 | 423 | 394 | 412 | - | extracted | sim |
-| `switch_rail_excursion` | ≤ 16 mV | 7.52 | 34.7 | 7.48 | - | extracted | CI |
-| `bias_phase_margin_cold` | ≥ 50 deg | - | - | - | 54.7 at ff_hot temp=-40 | extracted | sim |
+| Row | Limit | tt | ss_cold | ff_hot | Other | Source |
+|---|---|---|---|---|---|---|
+| `dc_error_schematic` | ≤ 2.0 % FS | 1.11e-14 | - | - | - | schematic |
+| `dc_error` | ≤ 4.5 % FS | 0.781 | 0.781 | 1.56 | - | extracted |
+| `dc_error_mismatch` | ≤ 4.5 % FS | - | - | - | worst 1.56 of 6 mismatch samples | extracted |
+| `dac_charge` | ≤ 0.5 % | 0.000233 | 0.0993 | 1.03e-05 | - | extracted |
+| `power` | ≤ 2.0 mW | 1.97 | - | - | - | extracted |
+| `cmfb1_phase_margin` | ≥ 50 deg | 64.6 | 66.9 | 60.7 | - | schematic |
+| `cmfb2_phase_margin` | ≥ 50 deg | 91.5 | 95.8 | 87.6 | - | extracted |
+| `bias_phase_margin` | ≥ 50 deg | 60.5 | 62.6 | 60.3 | - | extracted |
+| `startup` | ≤ 2.0 us | 1.72 | 1.8 | 1.45 | - | extracted |
+| `input_noise` | ≤ 35 uV | - | - | - | 28.6 at ff_hot temp=125; 31.2 at ss_cold temp=125; 30.1 at tt temp=125 | schematic |
+| `model_sndr` | ≥ 64 dB | 68.3 | 67.9 | 67.4 | - | model |
+| `model_dc_agreement` | ≤ 1.5 % FS | 0 | - | - | - | model |
+| `model_sndr_typical` (stretch) | ≥ 68 dB | 68.3 | - | - | - | model |
+| `model_dc_agreement_corners` (stretch) | ≤ 1.5 % FS | 0 | 0.781 | 0.781 | - | model |
+| `decimator_failures` | ≤ 0 | 0 | - | - | - | RTL |
+| `decimator_unknown_outputs` | ≤ 0 | 0 | - | - | - | RTL |
+| `decimator_route_violations` | ≤ 0 | 0 | - | - | - | routed |
+| `decimator_setup_slack_slow` | ≥ 0 ns | 5.42 | - | - | - | routed |
+| `decimator_hold_slack_slow` | ≥ 0 ns | 0.827 | - | - | - | routed |
+| `decimator_setup_slack_fast` | ≥ 0 ns | 5.48 | - | - | - | routed |
+| `decimator_hold_slack_fast` | ≥ 0 ns | 0.228 | - | - | - | routed |
+| `full_scale_typical` | ≥ -1.0 and ≤ 1.0 % | 0.284 | - | - | - | extracted |
+| `input_gm_flatness` | ≤ 1.0 % | 0.121 | 0.145 | 0.269 | - | schematic |
+| `input_headroom` | ≥ 0.03 V | 0.101 | 0.116 | 0.0735 | - | schematic |
+| `tail_headroom` | ≥ 0.15 V | 0.294 | 0.228 | 0.375 | - | schematic |
+| `tail_saturation` | ≥ 0.03 V | 0.121 | 0.0721 | 0.178 | - | schematic |
+| `input_hd3` | ≤ -75 dBc | -82.7 | -90.3 | -76.9 | - | schematic |
+| `integrator1_leakage` | ≥ 100 | 903 | 685 | 818 | - | schematic |
+| `switch_rail_phase_margin` | ≥ 50 deg | 60.8 | 67.6 | 66.5 | - | extracted |
+| `startup_reached` | ≥ 1 | 1 | 1 | 1 | - | extracted |
+| `startup_dac_current` | ≤ 2.0 us | 0.75 | 1.02 | 0.563 | - | extracted |
+| `window_margin` | ≥ 0.3 ns | 1.71 | 2.56 | 1.33 | - | extracted |
+| `o1_swing` | ≤ 120 mV | 56.5 | 38.3 | 79.1 | - | extracted |
+| `load_headroom` | ≥ 0.05 V | 0.359 | 0.222 | 0.501 | - | extracted |
+| `integrator2_zero_pole` | ≤ 0.03 | 0.0206 | 0.0239 | 0.0179 | - | extracted |
+| `integrator2_leakage` | ≥ 50 | 423 | 394 | 412 | - | extracted |
+| `switch_rail_excursion` | ≤ 16 mV | 7.52 | 34.7 | 7.48 | - | extracted |
+| `bias_phase_margin_cold` | ≥ 50 deg | - | - | - | 54.7 at ff_hot temp=-40 | extracted |
+| `o1_swing_cold` | ≤ 120 mV | - | - | - | 115 at ff_hot temp=-40 | extracted |
 
-`switch_rail_excursion` misses at ss_cold and stands in `signoff/pending`: at that corner a late latch decision can leave the flip-flop's master metastable into the DAC window (see the design notes). The loop runs took 1.8 to 2.0 s of CPU per clock with the extracted core, and `loop_dc_schematic` 1.0 s, on a host running eight runs at once; CI prints these figures at the end of its log. Each loop run has an hour before its time-out; from the loop runs' CPU time, a whole CI run takes about an hour on eight cores, above the 30 minutes that CI aims at.
+`switch_rail_excursion` misses at ss_cold and stands in `signoff/pending`: at that corner a late latch decision can leave the flip-flop's master metastable into the DAC window (see the design notes). Every other row is met. The model's rows take their parameters from the `model` bench's own block runs at each corner, which simulate the extracted core, and its agreement row compares the model with the transistor loop with the extracted core over the same 256 clocks from reset. With its noise off the model reads 70.5, 69.3 and 68.3 dB of SQNR at tt, ss_cold and ff_hot.
+
+The loop runs took 2.1 to 3.0 s of CPU per clock with the extracted core and the schematic loop 1.8 s, on a host running eleven to twelve runs on eight cores, and the `model` bench about 2,300 s of CPU at each corner, three quarters of it in its transistor loop; CI prints the loop's figures at the end of its log. The whole CI run took @WALL@, against the 30 minutes that CI aims at, and stands in `signoff/pending` as `ci_wall_time`.
 
 ### The drawn core alone (`signoff/core.toml`)
 
 The core is 196 by 295 um (57,883 um²), drawn by `layout/core.py`. signoff's DRC and LVS (through Magic and Netgen) are clean, and the extraction (capacitance only) goes into every bench that instantiates the core.
 
-| Row | Limit | tt | ss_cold | ff_hot | Other | Core | Run |
-|---|---|---|---|---|---|---|---|
-| `core_dac_charge` | ≤ 0.5 % | 0.000233 | 0.0993 | 1.03e-05 | - | extracted | CI |
-| `core_window_margin` | ≥ 0.3 ns | 1.71 | 2.56 | 1.33 | - | extracted | CI |
-| `core_delta` | ≥ 0.1 and ≤ 1.25 ns | 0.36 | 0.341 | 0.395 | - | extracted | CI |
-| `core_one_after_one` | ≥ -0.5 and ≤ 0.5 % | 0.118 | 0.126 | 0.044 | - | extracted | CI |
-| `core_charge_share` | ≥ 0.975 and ≤ 1.025 | 0.991 | 0.997 | 0.99 | - | extracted | CI |
+| Row | Limit | tt | ss_cold | ff_hot | Other | Source |
+|---|---|---|---|---|---|---|
+| `core_dac_charge` | ≤ 0.5 % | 0.000233 | 0.0993 | 1.03e-05 | - | extracted |
+| `core_window_margin` | ≥ 0.3 ns | 1.71 | 2.56 | 1.33 | - | extracted |
+| `core_delta` | ≥ 0.1 and ≤ 1.25 ns | 0.36 | 0.341 | 0.395 | - | extracted |
+| `core_one_after_one` | ≥ -0.5 and ≤ 0.5 % | 0.118 | 0.126 | 0.044 | - | extracted |
+| `core_charge_share` | ≥ 0.975 and ≤ 1.025 | 0.991 | 0.997 | 0.99 | - | extracted |
 
 ### Corner crossings
 
-`make crossings` runs each block's shortest bench at ss 1.62 V 125 C, ff 1.62 V 125 C, ff 1.98 V -40 C and each process with the opposite passive corner, outside CI; `doc/crossings.md` holds the table of the last run (extracted core). Two of 125 rows miss there, `startup` at ss_hot (2.50 us) and the core's charge share at ss_hot (0.9745), and both stand in `signoff/pending`.
+`make crossings` runs each block's shortest bench at ss 1.62 V 125 C, ff 1.62 V 125 C, ff 1.98 V -40 C and each process with the opposite passive corner, outside CI, and the loop and the model at ff 1.98 V -40 C and ss 1.62 V 125 C, where Rz C2/T is furthest from nominal; `doc/crossings.md` holds the table of the last run (extracted core). Two of 127 rows miss there, `startup` at ss_hot (2.50 us) and the core's charge share at ss_hot (0.9745), and both stand in `signoff/pending`. The model reads 66.15 dB of SNDR at ff_cold and 66.93 dB at ss_hot, where Rz C2/T is 1.30 and 2.33. The model's two runs there were made with `signoff sim crossings/gyrerail.toml model --corner ff_cold --samples 0 -j 1` (and `ss_hot`), and the page was rebuilt from their logs and those of the last run with `--reuse`.
+
+### Transistor spectrum
+
+`make spectrum` ran the transistor loop with the extracted core for 8,192 clocks of a -6 dBFS tone at 101.6 kHz at tt (`signoff sim spectrum/gyrerail.toml spectrum --corner tt`, 14,049 s of CPU on a loaded host), and the noiseless model of the CI run's `model` bench at tt on the same record. The transistor loop reads 67.3 dB of SQNR and the model 69.4 dB, so the model is 2.1 dB optimistic on the loop's own shaping at tt. The transistor spectrum carries a second harmonic at -74 dBc that the model's does not (-93 dBc), which accounts for part of the gap (`doc/plots/spectrum_compare.png`). No row holds this comparison.
 
 ## Tools
 
 `signoff` is required. It is the project's sign-off command: it runs every bench at every corner, checks the drawn core's DRC, LVS and extraction, applies the planted faults, and holds each figure to the specification's rows. Its last line is the verdict, and only `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`, and `SIGNOFF FAIL` that something else failed.
 
-The benches and the layout also need ngspice 45, the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), Magic and Netgen (for signoff's DRC, extraction and LVS), KLayout's Python module `klayout` in `$PYTHON_EXE`, Python 3 and GNU make.
+The benches and the layout also need ngspice 45, the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`), Magic and Netgen (for signoff's DRC, extraction and LVS), KLayout's Python module `klayout` in `$PYTHON_EXE`, Python 3 with NumPy, and GNU make. The model needs Verilator 5, the decimator's reset test Icarus Verilog, and its flow OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) with Yosys and OpenROAD. `make plots` installs matplotlib from PyPI into a virtual environment under `build/`.
 
 ## Getting started
 
@@ -94,7 +108,7 @@ and you run the project's own tests followed by the whole sign-off with
 
     make test
 
-`make test` draws the core (`make layout`, into `build/layout/core.gds`), then runs `signoff run signoff/core.toml` (the drawn core alone) beside `signoff run signoff/gyrerail.toml` (the modulator, with the core's extraction), and fails if either fails. `make bench BENCH=noise CORNER=ss_cold` runs one bench at one corner while you design; a bench that instantiates the core needs `make layout` first. `make crossings` runs each block's shortest bench at the corner crossings, outside CI, and writes `doc/crossings.md`. CI runs `.ci/run`, which installs what it needs, runs `make test`, and prints `signoff/pending`, the loop's CPU time per clock and its wall time.
+`make test` draws the core (`make layout`, into `build/layout/core.gds`), then runs `signoff run signoff/core.toml` (the drawn core alone) beside `signoff run signoff/gyrerail.toml` (the modulator, with the core's extraction), and fails if either fails. `make bench BENCH=noise CORNER=ss_cold` runs one bench at one corner while you design; a bench that instantiates the core needs `make layout` first. `make crossings` runs each block's shortest bench at the corner crossings, outside CI, and writes `doc/crossings.md`. `make spectrum` runs the transistor loop with the extracted core for 8,192 clocks of a -6 dBFS tone at tt, outside CI, and the noiseless model of the last sign-off run on the same record. `make plots` makes the datasheet's plots from the last sign-off runs. CI runs `.ci/run`, which installs what it needs, runs `make test`, and prints `signoff/pending`, the loop's CPU time per clock and its wall time.
 
 ## Ports
 
@@ -109,17 +123,26 @@ and you run the project's own tests followed by the whole sign-off with
 
 The ideal bitstream mean at a DC input Vin is Vin/0.3 V, where a one counts +1 and a zero -1. Inside, `rst` also reaches the bias block, which adds the precharge copies of the DAC reference while it is high, and the core.
 
+## Model and decimator
+
+`gyrerail_model` in `model/gyrerail.sv` has the modulator's ports as `clk`, `rst`, `vin` (a `real`, the differential input in volts) and `q`. Its parameter defaults are an ideal loop with no noise. The `model` bench writes a wrapper, `gyrerail_corner`, with every parameter taken from its block runs at the corner, into its run folder, and `model_params.txt` beside it lists the same values. `sinc3_decimate64` in `rtl/` takes `clk`, `rst` and `q` and gives `data[18:0]` with a `valid` strobe every 64 clocks. The datasheet describes both.
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | `netlist/` | One block a file: `gm_input`, `integrator1`, `integrator2`, `bias`, `strongarm`, `msff`, `dac_gate`, `dac`, the `core` and the top `gyrerail` |
 | `layout/core.py` | The klayout.db script that draws the core |
-| `bench/` | ngspice decks, one for each row and review check |
+| `model/` | The real-number model (`gyrerail.sv`), its Verilator driver and `run_model.py`, the `model` bench |
+| `rtl/` | The sinc3 decimator, `sinc3_decimate64.sv` |
+| `flow/` | The decimator's OpenROAD flow script, configuration and constraints |
+| `bench/` | ngspice decks, one for each row and review check, the model's block decks in `bench/model/`, and the decimator's testbenches in `bench/decimator/` |
 | `signoff/` | The sign-off configurations (`gyrerail.toml`, `core.toml`), the specification's locked limits and the pending list |
 | `crossings/` | The corner crossings' configurations and `run_crossings.py`, which writes `doc/crossings.md` |
-| `tools/` | `bench_cpu.py` (CPU time per clock from a bench log), `noise_table.py` (the noise bench's contributor table), `run_schematic.sh` (the loop on the core's schematic) |
+| `spectrum/` | The configuration of `make spectrum` |
+| `tools/` | `bench_cpu.py` (CPU time per clock from a bench log), `noise_table.py` (the noise bench's contributor table), `run_schematic.sh` (the loop on the core's schematic), `spectrum.py` (in-band SNDR), `loop_spectrum.py` and `spectrum_compare.py` (`make spectrum`), `results_table.py` (the results tables of this page and the datasheet) |
 | `tests/` | Tests of the project's own scripts, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/datasheet.md`, `doc/plots/` | The datasheet, its plots and `make_plots.py`, which made them |
 | `doc/design_review.rst` | The faults found in the plan, their fixes and the runs that cover them |
 | `doc/design_notes.md` | Design failures met while building, with cause and fix |
 | `doc/crossings.md` | Each block's shortest bench at the corner crossings |

@@ -1,6 +1,6 @@
 # Corner crossings
 
-The CI corners pair each process with its own supply, temperature and passive corner. The crossings below combine them the other way, within the ranges of the specification, and each block's shortest bench runs once at each of them. The whole loop (`loop_dc`) runs at ff_cold and ss_hot, where Rz C2/T is lowest and highest.
+The CI corners pair each process with its own supply, temperature and passive corner. The crossings below combine them the other way, within the ranges of the specification, and each block's shortest bench runs once at each of them. The whole loop (`loop_dc`) and the model (`model`) run at ff_cold and ss_hot, where Rz C2/T is lowest and highest.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -143,5 +143,7 @@ Every figure comes from `signoff sim` on the configurations in `crossings/`, whi
 | modulator | `loop_dc` | ss_hot | load_headroom | `least_load_margin_v` | at least 0.05 | 0.216113 V | schematic | met |
 | modulator | `loop_dc` | ss_hot | switch_rail_excursion | `vsw_excursion_mv` | at most 16 | 9.847 mV | schematic | met |
 | modulator | `loop_dc` | ss_hot | o1_swing_cold | `o1_peak_swing_mv` | at most 120 | 40.1731 mV | schematic | met |
+| model | `model` | ff_cold | model_sndr | `sndr_db` | at least 64 | 66.15 dB | schematic | met |
+| model | `model` | ss_hot | model_sndr | `sndr_db` | at least 64 | 66.93 dB | schematic | met |
 
-2 of 125 rows are not met at a crossing.
+2 of 127 rows are not met at a crossing.

@@ -1,0 +1,169 @@
+# Gyrerail datasheet
+
+Gyrerail is a second-order continuous-time delta-sigma modulator for on-die rail and current-sense telemetry on SKY130. It converts a ±0.3 V differential input at 0.9 V common mode into a one-bit stream at 64 MHz, and a sinc3 decimate-by-64 filter on sky130_fd_sc_hd turns that stream into 19-bit words at 1 MHz. The modulator is built from the kit's 1.8 V devices, MIM capacitors and poly resistors, and runs from 1.62 V to 1.98 V over -40 C to 125 C.
+
+The feedback path does not depend on how long the quantizer takes to decide. A StrongARM latch decides on the second integrator's output, a master-slave flip-flop retimes the decision at the falling clock edge, and a return-to-zero current-steering DAC delivers its charge only in the second half of the period, after the flip-flop has settled. A slow decision near the latch's trip point therefore delivers the same charge as a fast one.
+
+## Features
+
+- 64 dB SNDR over 500 kHz for a -6 dBFS tone at every corner (model with parameters from the corner's block runs)
+- ±0.3 V differential full scale at 0.9 V common mode, from a 1 kΩ differential source
+- Metastability-insensitive feedback, with a DAC charge that varies by less than 0.5% from 0.1 mV to 50 mV of latch overdrive (extracted core)
+- Under 2.0 mW at 1.8 V and 27 C, decimator excluded
+- 19-bit unsigned sinc3 output at 1 MHz, with an output-valid strobe
+- A real-number SystemVerilog model for chip-level simulation, with its parameters taken from transistor runs at each corner
+- Quantizer, flip-flop and DAC drawn as one core of 196 µm by 295 µm
+
+## Key parameters
+
+| Parameter | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|
+| SNDR, -6 dBFS tone, 0 to 500 kHz | 67.4 | 68.3 | 68.3 | dB | ≥ 64 dB | model |
+| Model against transistor loop, DC test | 0 | 0 | 0.781 | % FS | ≤ 1.5 % FS | model |
+| DC error from ideal, 256 clocks, untrimmed | 0.781 | 0.781 | 1.56 | % FS | ≤ 4.5 % FS | extracted |
+| Supply power while converting, 1.8 V, 27 C | 1.97 | 1.97 | 1.97 | mW | ≤ 2.0 mW | extracted |
+| Input-referred noise, 1 Hz to 500 kHz, 125 C | 28.6 | 30.1 | 31.2 | uV | ≤ 35 uV | schematic |
+| Full-scale error | 0.284 | 0.284 | 0.284 | % | ≥ -1.0 and ≤ 1.0 % | extracted |
+| Front-end HD3 at -6 dBFS | -90.3 | -82.7 | -76.9 | dBc | ≤ -75 dBc | schematic |
+| DAC charge change, 0.1 to 50 mV overdrive | 1.03e-05 | 0.000233 | 0.0993 | % | ≤ 0.5 % | extracted |
+| Start-up, integrator common modes within 10 mV | 1.45 | 1.72 | 1.8 | us | ≤ 2.0 us | extracted |
+| CMFB1 phase margin | 60.7 | 64.6 | 66.9 | deg | ≥ 50 deg | schematic |
+| CMFB2 phase margin | 87.6 | 91.5 | 95.8 | deg | ≥ 50 deg | extracted |
+| DAC bias loop phase margin | 60.3 | 60.5 | 62.6 | deg | ≥ 50 deg | extracted |
+| Decimator setup slack, slow corner, 5% derate | 5.42 | 5.42 | 5.42 | ns | ≥ 0 ns | routed |
+| Decimator hold slack, fast corner, 5% derate | 0.228 | 0.228 | 0.228 | ns | ≥ 0 ns | routed |
+
+Min and Max are the least and greatest figures over the three CI corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, high R and C; ff_hot: ff, 1.98 V, 125 C, low R and C), Typ is the tt figure, and the noise row takes each corner at 125 C. Every figure comes from one CI run, `.ci/run` with an empty HOME on a clean clone of commit 65e0432, which holds this revision's circuits, benches, model and logic, read from the logs of its finished runs with `python3 tools/results_table.py signoff/gyrerail.toml build/signoff/gyrerail --runs --keys ...`. The Source column says what each figure was simulated on: the model (with parameters from that corner's block runs, which use the extracted core), the extracted core (with the other blocks as schematics), the schematics alone, the RTL, or the routed decimator.
+
+SQNR, the model's figure with its noise off, reads 70.5, 69.3 and 68.3 dB at tt, ss_cold and ff_hot, so the loop's own noise shaping leaves room for the front end's noise at every corner. At the crossings outside CI where Rz C2/T is furthest from nominal, the model reads 66.2 dB of SNDR (66.6 dB of SQNR) at ff, 1.98 V, -40 C with low R and C, where Rz C2/T is 1.30, and 66.9 dB (69.2 dB) at ss, 1.62 V, 125 C with high R and C, where it is 2.33 (`doc/crossings.md`).
+
+## Pins
+
+### Modulator (`gyrerail`)
+
+| Pin | Direction | Function |
+|---|---|---|
+| `inp`, `inn` | in | Differential input, 0.9 V common mode, ±0.3 V full scale, from up to 1 kΩ differential |
+| `clk` | in | 64 MHz clock, full swing, 0.1 ns edges in the benches |
+| `rst` | in | Active high. Shorts both integrators, clears the flip-flop, holds the DAC split and precharges the DAC's gate filter |
+| `vref` | in | 0.9 V reference, high impedance (the benches drive it through 5 kΩ) |
+| `q` | out | Bitstream, full-swing CMOS, changes shortly after the falling clock edge; 1 means a positive input |
+| `vdd`, `vss` | supply | 1.62 V to 1.98 V |
+
+### Decimator (`sinc3_decimate64`)
+
+| Pin | Direction | Function |
+|---|---|---|
+| `clk` | in | The modulator's clock |
+| `rst` | in | Synchronous reset, active high |
+| `q` | in | The modulator's bitstream, sampled on the rising clock edge |
+| `data[18:0]` | out | Output word, unsigned |
+| `valid` | out | High for one clock when a new word is on `data`, once every 64 clocks |
+
+## Reset and clock sequence
+
+Start the clock with the supply, and hold `rst` high for at least 1.5 µs after the supply has reached its final value. During that time the bias block starts, the switch-driver rail settles under the running clock, and the DAC's gate filter is precharged. Release `rst` at a falling clock edge. The first decision after the release is taken at the next rising edge and appears on `q` after the falling edge that follows. The integrators' common modes settle within 2 µs of the supply ramp (the `startup` row below), so a release at 1.5 µs or later starts the loop from its reset state at every corner.
+
+Assert the decimator's `rst` with the modulator's and release it on the same rising edge or later. Discard the first three words after the release, which hold the sinc3 response of fewer than 190 bits.
+
+## Output coding
+
+A one on `q` stands for +1 and a zero for -1. At a DC input Vin the bitstream mean is ideally Vin/0.3 V, so +0.15 V gives three ones in four clocks. The decimator counts ones as 1 and zeros as 0, so its word is the sinc3-weighted sum of the last 190 bits, 262,144 (2^18) for all ones and 0 for all zeros, and a DC input gives a word of 131,072 × (1 + Vin/0.3 V). The word rate is 1 MHz (64 MHz / 64). The filter's group delay is 94.5 modulator clocks, and a word is complete 7 clocks before its `valid` because of the input register and the staggered combs.
+
+A sustained overload (a run of ones or zeros longer than 190 clocks) reads as exactly full scale or zero. The 19-bit arithmetic wraps inside the filter by design, and the word never wraps.
+
+## Noise
+
+The input-referred noise is an estimate from ngspice's `.noise`, because ngspice has no periodic noise analysis. The `noise` bench holds the DAC split (one half source into each output) and steered (both into one output), and reports the mean of the two spectra, because the DAC steers for half of each period. Inside the window the whole DAC current goes to one side, so the steered state carries the DAC reference's noise, of which the 2 MΩ gate filter's kT/C is the largest part. Every figure below is from `noise` at 125 C on the schematics (the DAC's filter and reference as in the core's schematic), in the CI run named under Key parameters.
+
+| Corner at 125 C | Split (µV rms) | Steered (µV rms) | Mean of the states (µV rms) | Largest split contributor | Largest steered contributor |
+|---|---|---|---|---|---|
+| tt | 27.0 | 32.8 | 30.1 | tail degeneration resistors, 8.3 µV each | filter resistor kT/C, 13.6 µV |
+| ss_cold | 28.3 | 33.9 | 31.2 | tail degeneration resistors, 8.8 µV each | filter resistor kT/C, 13.8 µV |
+| ff_hot | 25.5 | 31.5 | 28.6 | tail degeneration resistors, 7.7 µV each | filter resistor kT/C, 13.2 µV |
+
+The model injects the input share of this noise at its input and the DAC reference's share as noise on the DAC charge, each as a seeded random sequence shaped to the spectrum of its own corner's `.noise` run at that corner's temperature.
+
+## Model
+
+`gyrerail_model` (`model/gyrerail.sv`) steps the loop's equations 64 times a clock period: the transconductor's DC transfer as a table (so its distortion is in the loop), both integrators with their leakage, Rz and C2 with the pole of the o2 node's capacitance, the DAC charge of a one and a zero in its window, the one-after-one charge error, the latch's offset and its resolution time against overdrive, and the reset state. Its parameter defaults are an ideal loop with no noise, so you can drop it into a chip simulation without a parameter file. The `model` bench writes `gyrerail_corner`, a wrapper with every parameter from its own block runs at a corner, which you can use in place of the defaults.
+
+| Port | Type | Function |
+|---|---|---|
+| `clk` | logic | 64 MHz clock |
+| `rst` | logic | Active high, as the modulator's |
+| `vin` | real | Differential input in volts |
+| `q` | logic | Bitstream, changes at the falling clock edge |
+
+The `model` bench at each corner also prints the parameters that it took from its block runs. These are from the CI run named under Key parameters.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SNDR, -6 dBFS (dB) | 68.3 | 67.9 | 67.4 |
+| SQNR, noise off (dB) | 70.5 | 69.3 | 68.3 |
+| Transconductor Gm (µS) | 375 | 347 | 403 |
+| Its HD3 at -6 dBFS, from the table (dBc) | -82.8 | -89.9 | -77.0 |
+| Second integrator gm (µS) | 122 | 118 | 125 |
+| C1 a side (pF) | 28.1 | 31.4 | 24.9 |
+| Rout C1/T | 946 | 879 | 828 |
+| Rz C2/T | 1.75 | 2.16 | 1.41 |
+| Rz Co2/T | 0.021 | 0.024 | 0.018 |
+| Rout C2/T | 580 | 565 | 554 |
+| Charge of a one (pC) | 1.763 | 1.614 | 1.933 |
+| One after one (%) | 0.118 | 0.126 | 0.044 |
+| Window opening after the falling edge (ns) | 2.60 | 3.99 | 2.01 |
+| Window width (ns) | 8.01 | 8.07 | 8.03 |
+| Latch clock after the window (ns) | 0.36 | 0.34 | 0.39 |
+| Latch offset (mV) | 0.46 | 3.17 | -0.88 |
+| Latch resolution at 1 mV (ns) | 0.99 | 1.96 | 0.71 |
+| Full scale (V) | 0.3001 | 0.2971 | 0.3065 |
+| Input noise at the corner's temperature (µV rms) | 23.6 | 22.1 | 25.5 |
+| DAC reference noise on the charge (ppm rms) | 28.1 | 26.5 | 29.7 |
+| Bitstream mean gap to the transistor loop (% FS) | 0 | 0.781 | 0.781 |
+
+## Decimator
+
+`sinc3_decimate64` (`rtl/sinc3_decimate64.sv`) is a Hogenauer filter: three integrators at the modulator clock, three combs updated once every 64 clocks on staggered enables, and 19-bit arithmetic that wraps by design. It runs from the modulator's clock in one clock domain. On sky130_fd_sc_hd it takes 1,553 cells, 182 of them flip-flops and 330 taps, with 11,491 µm² of cell area on a die of 26,548 µm². The kit's stock OpenROAD flow (`flow/decimator.sh`) routes it with no violation, and at 64 MHz with a 5% early and late derate its worst setup slack is 5.42 ns at the slow corner (ss, 1.60 V, 100 C) and its worst hold slack 0.23 ns at the fast corner (ff, 1.95 V, -40 C), from the `decimator_flow` run of the same CI run. The self-checking testbench drives it from the model's bitstream, with a tone, DC levels and forced overloads, and compared 797 words with a reference computed apart from the RTL with no failure; the reset test in Icarus found no unknown output bit after reset (`decimator_sim`, RTL, same CI run).
+
+## Limitations
+
+- The switch-driver rail's excursion over the counted clocks reads 34.7 mV at ss_cold against the 16 mV that the design holds it to (`loop_dc`, extracted core). A late latch decision there can leave the flip-flop's master metastable into the DAC window. The DC rows are met at that corner.
+- At ss, 1.62 V, 125 C with high R and C, a crossing outside CI, the integrators' common modes settle in 2.50 µs and the core's charge share reads 0.9745 (`doc/crossings.md`).
+- The model's SNDR meets the 68 dB stretch figure at tt only. ss_cold and ff_hot read below it, and the stretch row is judged at tt alone.
+- Noise figures are estimates from `.noise` of the DAC held split and steered, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's noise is a seeded sequence shaped to those spectra.
+- The model holds no latch noise and no clamping of the integrator states beyond the ends of its transfer tables. The charge of a zero after a zero is taken to carry the same error as a one after a one.
+- The latch's trip point reads 3.2 mV at ss_cold against under 1 mV at tt and ff_hot (`model`, extracted core). It enters the model as an offset at o2, behind the gain of both integrators.
+
+## Transistor spectrum
+
+`make spectrum` runs the transistor loop with the extracted core for 8,192 clocks of a -6 dBFS tone at tt and the noiseless model on the same record. In its last run (the model of the CI run named under Key parameters) the transistor loop read 67.3 dB of SQNR and the model 69.4 dB. The transistor spectrum carries a second harmonic at -74 dBc, against -93 dBc in the model, so the model is about 2 dB optimistic on the loop's own shaping at tt. The transistors are silent in transient, so neither spectrum holds device noise.
+
+![Transistor loop against the model](plots/spectrum_compare.png)
+
+## Plots
+
+Each plot below was made by `doc/plots/make_plots.py` (`make plots`) from the run folders named in its caption.
+
+![Model output spectrum](plots/model_spectrum.png)
+
+The model's output at -6 dBFS, tt, with and without its noise (`model` bench at tt, CI run).
+
+![SNDR against input level](plots/sndr_levels.png)
+
+The model's SNDR and SQNR against input level at tt, 16,384 clocks a level (the model built by the `model` bench at tt, CI run).
+
+![DC transfer](plots/dc_transfer.png)
+
+The bitstream mean's error over 256 clocks from reset: the model at tt against the transistor loop with the extracted core at every corner (`model` and `loop_dc`, CI run).
+
+![Input noise](plots/input_noise.png)
+
+The input-referred noise density at 125 C, the mean of the split and steered DAC states (`noise`, schematics, CI run).
+
+![DAC charge against overdrive](plots/dac_charge.png)
+
+The change of a one's DAC charge from its value at 0.1 mV of latch overdrive (`dac_charge` in `signoff/core.toml`, extracted core alone, CI run).
+
+![Drawn core](plots/core_layout.png)
+
+The drawn core, 196 µm by 295 µm, from `layout/core.py`.
