@@ -70,7 +70,7 @@ Every figure below comes from one CI run, `.ci/run` with an empty HOME on a clea
 
 `switch_rail_excursion` misses at ss_cold and stands in `signoff/pending`: at that corner a late latch decision can leave the flip-flop's master metastable into the DAC window (see the design notes). Every other row is met. The model's rows take their parameters from the `model` bench's own block runs at each corner, which simulate the extracted core, and its agreement row compares the model with the transistor loop with the extracted core over the same 256 clocks from reset. With its noise off the model reads 70.5, 69.3 and 68.3 dB of SQNR at tt, ss_cold and ff_hot.
 
-The loop runs took 2.1 to 3.0 s of CPU per clock with the extracted core and the schematic loop 1.8 s, on a host running eleven to twelve runs on eight cores, and the `model` bench about 2,300 s of CPU at each corner, three quarters of it in its transistor loop; CI prints the loop's figures at the end of its log. The whole CI run took @WALL@, against the 30 minutes that CI aims at, and stands in `signoff/pending` as `ci_wall_time`.
+The loop runs took 2.1 to 3.0 s of CPU per clock with the extracted core and the schematic loop 1.8 s, on a host running eleven to twelve runs on eight cores, and the `model` bench about 2,300 s of CPU at each corner, three quarters of it in its transistor loop; CI prints the loop's figures at the end of its log. The whole CI run took 7,854 s on eight cores, with up to four simulations outside CI sharing the host, against the 30 minutes that CI aims at; the modulator's configuration ended SIGNOFF OPEN (only `switch_rail_excursion` failed, and it is pending) with both planted faults caught, and the core's SIGNOFF PASS. The time and stands in `signoff/pending` as `ci_wall_time`.
 
 ### The drawn core alone (`signoff/core.toml`)
 
