@@ -179,3 +179,5 @@ The noise row was worked at ss_cold's process at 125 C, its worst corner. Each a
 **SQNR of one record.** The model's SQNR at -6 dBFS moves by about 0.7 dB with small changes to its parameters on one 65,536-clock record. A hand run with other ngspice settings for the block decks gave 68.97 dB at tt, against 70.49 dB from the bench. The rows are judged on the bench's own record at a fixed seed.
 
 **Decimator adders.** With the flow's default synthesis, ABC turned the 19-bit adders into ripple chains and the slow corner's setup slack was 3.05 ns (`decimator_flow`). SYNTH_ARGS = -noabc keeps the parallel-prefix adders, and the slack is 5.42 ns.
+
+**Noise spectra for the datasheet.** The first `noise` deck that wrote its steered spectrum switched to that plot before it had computed its figures, so ngspice could not find the integrated totals and the run gave no value (`noise`, tt at 125 C). The deck now writes the steered spectrum after its figures are printed.
