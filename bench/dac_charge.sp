@@ -36,8 +36,10 @@ Cwn o2n 0 40f
 Xcore o2p o2n clk rst dacp dacn ibias vsw q vdd 0 core
 Cq q 0 20f
 
+* Gear as a card, because reset drops any option set by the option command
+.option method=gear
+
 .control
-option method=gear
 let fail = 0
 
 * Sample q after the second decision
@@ -210,6 +212,31 @@ foreach od 0.1e-3 0.3e-3 1e-3 3e-3 10e-3 50e-3
   destroy all
 end
 
+* Measure the charge of a zero after a one at 10 mV under the trip point
+alterparam vzero = 50m
+let vin = $tripv - 10e-3
+set vinv = "$&vin"
+alterparam vx = $vinv
+reset
+tran 10p 60n
+let half = v(vdd)[0]/2
+let idiff = i(vdacp) - i(vdacn)
+let iexcess = idiff + 110e-6
+let t1 = 1e-9 + 2.5*15.625e-9
+let t2 = t1 + 15.625e-9
+let q1v = 10
+let qzexcess = 1
+meas tran q1v find v(q) at=$&tq2
+meas tran qzexcess integ iexcess from=$&t1 to=$&t2
+if q1v > half | qzexcess > 0.5
+  echo "error: no zero after a one"
+  let fail = 1
+end
+let qzero = -(qzexcess - 110e-6*(t2 - t1))*1e12
+set qzerov = "$&qzero"
+destroy all
+alterparam vzero = -50m
+
 * Compare the charge with the steered current
 * A DAC gated from the latch instead of the flip-flop loses its charge when the latch resets mid-window,
 * and a window taken from the wrong clock loses the flip-flop's delay.
@@ -229,6 +256,9 @@ if fail = 0
   echo "variation_pct = $&variation"
   echo "charge_pc = $&mean"
   echo "charge_share = $&share"
+  let zero_one = 100*($qzerov - mean)/mean
+  echo "charge_zero_pc = $qzerov"
+  echo "zero_minus_one_pct = $&zero_one"
   echo "one_after_one_pct = $oneafterone"
   echo "td_minus_tcq_ns = $marginv"
   echo "delta_ns = $deltavv"
