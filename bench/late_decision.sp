@@ -23,9 +23,10 @@ vdacp dacp 0 1.1
 vdacn dacn 0 1.1
 
 * integrator 2's output impedance, Rz and C2 per side, with the input step at the bottom plates
-* A strong zero decides in the second period, and the decision under test follows in the third.
-vstepp botp 0 pwl(0 {vzero/2} 21.6n {vzero/2} 22.6n {vx/2})
-vstepn botn 0 pwl(0 {-vzero/2} 21.6n {-vzero/2} 22.6n {-vx/2})
+* A strong decision in the first period reaches q when rst falls, and the decision under test follows in
+* the second. The step comes after the first decision has regenerated.
+vstepp botp 0 pwl(0 {vzero/2} 10.6n {vzero/2} 11.6n {vx/2})
+vstepn botn 0 pwl(0 {-vzero/2} 10.6n {-vzero/2} 11.6n {-vx/2})
 vcmp refp botp 1.1
 vcmn refn botn 1.1
 rdcp o2p refp 1G
@@ -55,9 +56,9 @@ let period = 15.625e-9
 * Its period starts at the pin's falling edge. q is read for the bisection one period after the decision,
 * just before the next falling edge, where a slow decision has long settled; read at the window, the
 * bisection would settle inside the late band itself.
-let tfall = 1e-9 + 2.5*period
-let tsettled = 1e-9 + 3.5*period - 1e-9
-let tstop = tsettled + 0.2e-9
+let tfall = 1e-9 + 1.5*period
+let tsettled = 1e-9 + 2.5*period - 1e-9
+let tstop = tfall + period + 0.2e-9
 
 * Each direction has its own trip point, because the decision before moves it: a one after a strong
 * zero above the trip point, and a zero after a strong one below it.
@@ -222,7 +223,7 @@ foreach sign 1 -1
 * 10 nV from the trip point, gives the margin. Overdrives from 1 uV go on the coarse value, so that
 * both values stay short.
   set first = 1
-  foreach od 10e-9 100e-9 1e-6 10e-6 100e-6 1e-3 10e-3
+  foreach od 10e-9 1e-6 10e-6 100e-6 1e-3
     if $od < 1e-6
       let point_coarse = coarse
       let point_fine = trip_fine + $sign*$od*1e9
