@@ -104,8 +104,10 @@ Xmsw_b msw_load swsense swdegb vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 a
 XRsw_degb swdegb ssw vss sky130_fd_pr__res_high_po w=1.41 l=46.5 $ matches XRsw_dega
 Xpsw_load msw_load msw_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, low offset
 Xpsw_out swgate msw_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches Xpsw_load
-Xpsw_pass vsw swgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 55 uA with 0.22 V across it at 1.62 V
-XRsw_top vsw swsense vss sky130_fd_pr__res_high_po w=1.41 l=142.4 $ 33.3 kOhm, vsw = 1.4 V
+* The pass device is standard Vt. An LVT one set its gate within 0.25 V of vdd at ff_hot with the reset
+* load, which put Xpsw_out in triode, and its Vsd - Vdsat at ss_cold fell to 0.06 V with the converting load.
+Xpsw_pass vsw swgate vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 0.14 V above Vdsat at ss_cold with the converting load, 46 uA
+XRsw_top vsw swsense vss sky130_fd_pr__res_high_po w=1.41 l=145.1 $ 33.9 kOhm, vsw = 1.400 V at tt with the converting load, against the amplifier's offset
 XRsw_bottom swsense vss vss sky130_fd_pr__res_high_po w=1.41 l=257.96 $ 60 kOhm, 15 uA minimum load
 * The rail's own capacitor, about 15 pF, sits in the core beside the drivers.
 XCcomp_sw1 vsw swgate sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF Miller capacitor, with the next one it splits the poles
