@@ -63,7 +63,7 @@ echo "dc_loop_gain_db = $&dc_gain_db"
 
 * measure the drivers' load on vsw while the loop converts
 * The mean pass-device current over whole clocks while converting, less its mean in reset with the clock
-* low, is the load that the sink stands for. The loop benches' Gear settings keep the latch's decisions.
+* low, is the load that the sink stands for. Two gates charge every clock whatever the bit, so one input serves.
 echo "measuring the switch drivers' load on vsw in a converting transient"
 option method=gear trtol=12 chgtol=1e-15
 save v(xdut.vsw) @m.xdut.xbias.xpsw_pass.msky130_fd_pr__pfet_01v8[id]

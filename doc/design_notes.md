@@ -181,3 +181,35 @@ The noise row was worked at ss_cold's process at 125 C, its worst corner. Each a
 **Decimator adders.** With the flow's default synthesis, ABC turned the 19-bit adders into ripple chains and the slow corner's setup slack was 3.05 ns (`decimator_flow`). SYNTH_ARGS = -noabc keeps the parallel-prefix adders, and the slack is 5.42 ns.
 
 **Noise spectra for the datasheet.** The first `noise` deck that wrote its steered spectrum switched to that plot before it had computed its figures, so ngspice could not find the integrated totals and the run gave no value (`noise`, tt at 125 C). The deck now writes the steered spectrum after its figures are printed.
+
+## Switch rail at its converting load
+
+The switch-driver rail carries its divider's 15 uA in reset with the clock stopped. While the loop converts, the drivers charge two switch gates from vsw every clock, whatever the bit, and that load is now measured by `bias_loop` in a transient of its own at the corner it runs at. The transient starts from the reset state with the clock stopped, runs the clock for 24 clocks in reset and then converts for 40 clocks at 0 FS. The converting load is the mean pass-device current over the last 16 clocks less its mean with the clock stopped. It does not depend on the input, and a longer run of the same transient at tt read 33.47 uA at +0.5 FS against 33.41 uA at 0 FS. A bench sink of that current on vsw stands for the drivers in a second AC analysis of the rail, and `switch_rail_phase_margin` holds the margins at both loads. The same transient gives the least Vsd - Vdsat of the pass device and of the rail amplifier's two output devices (Xpsw_out and Xmsw_a) over the 40 converting clocks.
+
+The figures below come from `signoff sim signoff/gyrerail.toml bias_loop --corner X` (extracted core, the other blocks as schematics). The amplifier column gives the lesser of its two output devices.
+
+| Corner | Converting load | Margin, reset load | Margin, converting load | Pass Vsd - Vdsat | Amplifier Vds - Vdsat | vsw converting |
+|---|---|---|---|---|---|---|
+| tt | 33.4 uA | 63.9 deg | 78.8 deg | 0.303 V | 0.353 V | 1.4001 V |
+| ss_cold | 32.1 uA | 69.9 deg | 82.1 deg | 0.139 V | 0.107 V | 1.3983 V |
+| ff_hot | 35.3 uA | 59.5 deg | 75.7 deg | 0.465 V | 0.506 V | 1.3999 V |
+
+The same deck run on the previous rail (LVT pass device, W = 20, L = 0.5) read the following.
+
+| Corner | Converting load | Margin, reset load | Margin, converting load | Pass Vsd - Vdsat | Amplifier Vds - Vdsat | vsw converting |
+|---|---|---|---|---|---|---|
+| tt | 33.4 uA | 60.8 deg | 74.0 deg | 0.192 V | 0.391 V | 1.4003 V |
+| ss_cold | 32.1 uA | 67.6 deg | 79.2 deg | 0.058 V | 0.436 V | 1.3982 V |
+| ff_hot | 35.1 uA | 66.6 deg | 70.5 deg | 0.299 V | 0.066 V | 1.4052 V |
+
+At the corner crossings at 1.62 V and 125 C the rail now reads 0.106 V on the pass device, 0.276 V on the amplifier and 67.0 and 81.1 degrees at ss, high R and C, and 0.105 V, 0.267 V, 69.3 and 79.0 degrees at ff, low R and C (`signoff sim crossings/gyrerail.toml bias_loop --corner ss_hot`, and `ff_low_supply_hot`). At ff, 1.98 V, -40 C the rail reads 63.2 and 77.0 degrees (the `ff_hot` run at -40 C), against 57.8 degrees at the reset load before. The two crossings with opposite passives read 66.4 degrees at ss with low R and C and 63.7 degrees at ff with high R and C, the lower of their two margins (`ss_low_passives` and `ff_high_passives`), against 63.1 and 70.7 degrees at the reset load in the last `make crossings` run.
+
+**Rail margin held at the reset load.** `bias_loop` took the rail's margin from one operating point with the clock stopped, where vsw carries 14 to 17 uA, so the 32 to 35 uA that the drivers add while converting never reached the AC analysis. The deck now measures that load and adds the bench sink. The margin rises with the load, so the reset-load figure is the lower one at every corner. A resistor of vsw over the load in place of the sink reads 0.4 to 0.9 degrees more (operating points of the deck with a 35 uA load), so the current sink is kept as the harder case.
+
+**Pass device near triode at ss_cold.** The LVT pass device kept only 0.058 V of Vsd - Vdsat at ss_cold with the converting load (table above), and with a 35 uA sink it was in triode at 1.62 V and 125 C, at -0.050 V at ss with high R and C and -0.095 V at ff with low R and C (operating points of the `bias_loop` deck). A wider LVT device did not mend it. With the same sink, W = 40 gave 0.098 V at ss_cold, but W = 100 still left 0.042 V at ff, 1.62 V, 125 C, and every step in width moved the pass gate closer to vdd at ff_hot (next note).
+
+**Rail amplifier's output PMOS in triode at ff_hot.** The Vsd of Xpsw_out is the pass device's Vsg, only 0.25 V at ff_hot with the reset load, while its Vdsat there is 0.32 V. It read -0.067 V with the clock stopped and 0.066 V while converting, and with the clock stopped vsw sat at 1.426 V on 29 dB of loop gain. With a W = 40 LVT pass device, mirrors of 16/2 and 32/2 left only 0.006 and 0.048 V with the clock stopped (operating points of the `bias_loop` deck, ff_hot). The pass device is now a standard-Vt pfet_01v8 of W = 120, L = 0.5. Its higher threshold sets its gate about 0.5 V lower at ff_hot (1.24 V against 1.73 V with the clock stopped), and its width keeps it out of triode at 1.62 V. The least device margin is now the amplifier's input device Xmsw_a at ss_cold, 0.107 V, because the pass gate sits near 0.46 V there.
+
+**Rail offset with the standard-Vt pass device.** With the pass gate lower, the amplifier's two drains sit farther apart, and vsw fell to 1.391 V at tt while converting (operating point with a 35 uA sink). XRsw_top is 145.1 um (33.9 kOhm) instead of 142.4 um, and vsw reads 1.4001 V at tt while converting, against 1.4003 V before.
+
+The change adds no current, and the divider draws about 0.1 uA less through the longer top resistor. `loop_dc` at tt reads 1.966 mW, 6.2 mV of vsw excursion (7.5 mV in the last CI run), 0.78% FS of DC error, 56.3 mV of peak o1 state and 0.359 V of load headroom (`signoff sim signoff/gyrerail.toml loop_dc --corner tt --samples 0`, extracted core). `startup` reads 1.72, 1.80 and 1.45 us, and the DAC current settles at 0.75, 1.02 and 0.56 us at tt, ss_cold and ff_hot, as before (`signoff sim signoff/gyrerail.toml startup --corner X`, extracted core). At ss_cold vsw now comes within 20 mV of its final value 1.03 us after the start of the supply ramp instead of 0.73 us, because the pass gate has farther to fall, which is still 0.46 us before the release (the `startup` deck with vsw sampled every clock). `full_scale` reads 0.288% at tt against 0.284% in the last CI run (`signoff sim signoff/gyrerail.toml full_scale --corner tt`, extracted core). `bias_loop` now takes about 120 s of CPU at each corner instead of about 4 s, for its 1.3 us transient (user time of `signoff sim ... bias_loop --corner ss_cold -j 1`, which runs the deck twice).
