@@ -65,5 +65,6 @@ let unity_gain_mhz = unity_master/1e6
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "unity_gain_mhz = $&unity_gain_mhz"
 rusage time
+shell cat /proc/$$/stat /proc/uptime
 .endc
 .end

@@ -53,5 +53,6 @@ else
   echo "error: no unity-gain crossing found"
 end
 rusage time
+shell cat /proc/$$/stat /proc/uptime
 .endc
 .end

@@ -242,5 +242,6 @@ else
   echo "error: a measurement failed, no figures printed"
 end
 rusage time
+shell cat /proc/$$/stat /proc/uptime
 .endc
 .end

@@ -92,5 +92,6 @@ echo "dac_mean_ua = $&dac_mean_ua"
 echo "full_scale_v = $&full_scale_v"
 echo "full_scale_error_pct = $&full_scale_error_pct"
 rusage time
+shell cat /proc/$$/stat /proc/uptime
 .endc
 .end

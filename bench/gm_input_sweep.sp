@@ -149,6 +149,7 @@ echo "least_input_vds_margin = $&marginmin"
 echo "gm_spread_pct = $&gm_spread_pct"
 echo "hd3_dbc = $&hd3max"
 rusage time
+shell cat /proc/$$/stat /proc/uptime
 .endc
 
 .end

@@ -56,5 +56,6 @@ end
 echo "rout_c1_over_t = $least_design"
 echo "rout_c1_over_t_wide = $least_wide"
 rusage time
+shell cat /proc/$$/stat /proc/uptime
 .endc
 .end

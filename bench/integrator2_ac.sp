@@ -59,5 +59,6 @@ echo "co2_ff = $&co2_ff"
 echo "rz_kohm = $&rz_kohm"
 echo "c2_pf = $&c2_pf"
 rusage time
+shell cat /proc/$$/stat /proc/uptime
 .endc
 .end

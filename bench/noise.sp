@@ -69,5 +69,6 @@ echo "input_uv_rms = $&input_uv_rms"
 setplot noise3
 wrdata noise_steered_density.txt inoise_spectrum
 rusage time
+shell cat /proc/$$/stat /proc/uptime
 .endc
 .end

@@ -144,5 +144,6 @@ echo "dac_degeneration_v = $&dac_final"
 echo "dac_reference_v = $&dac_reference"
 echo "bias_points_reached = $&reached"
 rusage time
+shell cat /proc/$$/stat /proc/uptime
 .endc
 .end

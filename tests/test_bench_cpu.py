@@ -13,46 +13,90 @@ CASES = os.path.join(ROOT, "tests", "cases", "bench_cpu")
 
 
 def read_case(name):
-    with open(os.path.join(CASES, name), encoding="utf-8") as handle:
+    with open(os.path.join(CASES, name), encoding="utf-8", newline="") as handle:
         return handle.read()
 
 
 def run_tool(text):
     with tempfile.TemporaryDirectory() as folder:
         if text is not None:
-            with open(os.path.join(folder, "run.log"), "w", encoding="utf-8") as handle:
+            with open(os.path.join(folder, "run.log"), "w", encoding="utf-8", newline="") as handle:
                 handle.write(text)
         return subprocess.run([sys.executable, os.path.join(ROOT, "tools", "bench_cpu.py"), folder],
                               capture_output=True, text=True, check=False)
 
 
+def printed(stdout):
+    figures = {}
+    for line in stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return figures
+
+
 class BenchCpuTest(unittest.TestCase):
 
-    def test_last_total_is_cumulative(self):
-        cpu, clocks = bench_cpu.read_figures(read_case("two_runs.log"))
-        self.assertEqual(cpu, 163.8)
+    def test_last_stat_line_counts(self):
+        print("reading user plus system ticks and the elapsed time from the last stat line")
+        cpu, wall, clocks = bench_cpu.read_figures(read_case("known.log"), 100)
+        self.assertAlmostEqual(cpu, 620.23, places=9)
+        self.assertAlmostEqual(wall, 1000.0, places=9)
         self.assertEqual(clocks, 819)
 
-    def test_per_clock_figure(self):
-        result = run_tool(read_case("two_runs.log"))
+    def test_tick_rate_scales(self):
+        cpu, wall, _ = bench_cpu.read_figures(read_case("known.log"), 250)
+        self.assertAlmostEqual(cpu, 248.092, places=9)
+        self.assertAlmostEqual(wall, 2000.0 - 400.0, places=9)
+
+    def test_stat_after_partial_line(self):
+        print("reading a stat line printed after a partial line")
+        cpu, wall, clocks = bench_cpu.read_figures(read_case("glued.log"), 100)
+        self.assertAlmostEqual(cpu, 480.0, places=9)
+        self.assertAlmostEqual(wall, 500.0, places=9)
+        self.assertEqual(clocks, 960)
+
+    def test_printed_figures(self):
+        print("running the script on a known log")
+        result = run_tool(read_case("known.log"))
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertIn("cpu_s = 163.8", result.stdout)
-        self.assertIn("cpu_s_per_clock = 0.2", result.stdout)
+        ticks = os.sysconf("SC_CLK_TCK")
+        figures = printed(result.stdout)
+        self.assertEqual(set(figures), {"cpu_s", "wall_s", "cpu_s_per_clock"})
+        self.assertAlmostEqual(figures["cpu_s"], 62023 / ticks, delta=62023 / ticks * 1e-3)
+        self.assertAlmostEqual(figures["wall_s"], 2000.0 - 100000 / ticks, delta=2.0)
+        self.assertAlmostEqual(figures["cpu_s_per_clock"], 62023 / ticks / 819, delta=62023 / ticks / 819 * 1e-3)
 
     def test_bench_without_clocks(self):
         result = run_tool(read_case("no_clocks.log"))
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertIn("cpu_s = 0.25", result.stdout)
-        self.assertNotIn("per_clock", result.stdout)
+        figures = printed(result.stdout)
+        self.assertEqual(set(figures), {"cpu_s", "wall_s"})
+        self.assertAlmostEqual(figures["cpu_s"], 1300 / os.sysconf("SC_CLK_TCK"), delta=0.01)
 
-    def test_missing_total_fails(self):
-        self.assertNotEqual(run_tool(read_case("no_total.log")).returncode, 0)
+    def test_missing_stat_fails(self):
+        print("checking that a log without a stat line fails")
+        result = run_tool(read_case("no_stat.log"))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("no process stat line", result.stderr)
 
-    def test_garbled_number_fails(self):
-        self.assertNotEqual(run_tool(read_case("garbled.log")).returncode, 0)
+    def test_garbled_stat_fails(self):
+        result = run_tool(read_case("garbled.log"))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("garbled", result.stderr)
+
+    def test_missing_uptime_fails(self):
+        result = run_tool(read_case("no_uptime.log"))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("uptime", result.stderr)
+
+    def test_other_process_fails(self):
+        print("checking that the stat line of another process is refused")
+        self.assertNotEqual(run_tool(read_case("other_process.log")).returncode, 0)
 
     def test_zero_clocks_fails(self):
-        self.assertNotEqual(run_tool(read_case("zero_clocks.log")).returncode, 0)
+        result = run_tool(read_case("zero_clocks.log"))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("clocks_simulated", result.stderr)
 
     def test_missing_log_fails(self):
         self.assertNotEqual(run_tool(None).returncode, 0)

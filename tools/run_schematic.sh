@@ -14,14 +14,16 @@ echo "assembling $deck with the core's schematic in $SIGNOFF_DIR"
 } > "$SIGNOFF_DIR/run.sp"
 
 # run ngspice and stop on any error it reports
+# Its output is line-buffered, as signoff runs it, so that the process stat line that the deck prints
+# through a shell never lands inside a figure line.
 cd "$SIGNOFF_DIR"
 echo "running ngspice on run.sp"
-if ! ngspice -b run.sp > run.log 2>&1 || grep -qE '^[Ee]rror:|[Ss]imulation interrupted' run.log; then
+if ! stdbuf -oL ngspice -b run.sp > run.log 2>&1 || grep -qE '^[Ee]rror:|[Ss]imulation interrupted' run.log; then
   tail -n 20 run.log >&2
   echo "run_schematic: ngspice failed on $deck" >&2
   exit 1
 fi
 
-# print the figures and the CPU time
+# print the figures and ngspice's own CPU and elapsed time
 grep -E '^[a-z_0-9]+ = ' run.log
 python3 "$root/tools/bench_cpu.py" .
