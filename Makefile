@@ -44,16 +44,27 @@ unit:
 # the project's tests, then the whole sign-off
 test: unit signoff
 
-# sign off the drawn core and the modulator side by side on separate cores, one for the core's short runs
-# and seven for the loop's long ones, so that no run waits on another's; print the core's report after the
-# modulator's, and fail if either fails
+# configurations signed off beside the modulator's, one line each, each on one job of its own
+SIDE_CONFIGS := \
+	signoff/core.toml
+
+# the modulator's long loop runs take every other core, and at least one job
+CORES := $(shell nproc 2>/dev/null || echo 1)
+MODULATOR_JOBS := $(shell jobs=$$(( $(CORES) - $(words $(SIDE_CONFIGS)) )); echo $$(( jobs > 1 ? jobs : 1 )))
+
+# sign off the side configurations and the modulator at once, so that no short run waits on a long one;
+# print each side report after the modulator's, and fail if any run fails
 signoff: layout
 	mkdir -p build
-	signoff run -j 1 signoff/core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	@echo "signing off on $(CORES) cores: $(MODULATOR_JOBS) jobs for $(CONFIG), one for each of $(SIDE_CONFIGS)"
+	pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+		signoff run -j 1 $$config > build/signoff_$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
 	status=0; \
-	signoff run -j 7 $(CONFIG) || status=1; \
-	wait $$core || status=1; \
-	cat build/signoff_core.log; \
+	signoff run -j $(MODULATOR_JOBS) $(CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do cat build/signoff_$$(basename $$config .toml).log; done; \
 	exit $$status
 
 clean:
