@@ -44,6 +44,9 @@ cq q 0 20f
 .save @m.xdut.xgm.xmbleedn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xgm.xmbleedn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 .control
+* Each level runs its own transient from an operating point with rst high. A second assertion of rst in
+* one transient would cost more clocks than it saves: its rise kicks the bias block's master gate, and the
+* DAC current takes 70 to 100 clocks to come back within 0.1% (see the design notes).
 let vdd_now = @vdd[dc]
 let t_first = first_count
 let t_last = first_count + (counted - 1)*period
@@ -110,6 +113,11 @@ while run < 3
   let margins[run] = min(min(least_load_p, least_load_n), min(least_bleed_p, least_bleed_n))
   let run = run + 1
 end
+
+* leave the process's CPU ticks in the log
+* The line comes before the report, because ngspice does not flush its output before a shell command, and
+* where it runs fully buffered a figure line still in its buffer could otherwise be split.
+shell cat /proc/$$/stat /proc/uptime
 
 * report
 let ideal = inputs/0.3
