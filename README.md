@@ -70,7 +70,7 @@ Every figure below comes from one CI run, `.ci/run` with an empty HOME on a clea
 
 `switch_rail_excursion` misses at ss_cold and stands in `signoff/pending`: at that corner a late latch decision can leave the flip-flop's master metastable into the DAC window (see the design notes). Every other row is met. The model's rows take their parameters from the `model` bench's own block runs at each corner, which simulate the extracted core, and its agreement row compares the model with the transistor loop with the extracted core over the same 256 clocks from reset. With its noise off the model reads 70.5, 69.3 and 68.3 dB of SQNR at tt, ss_cold and ff_hot.
 
-The loop runs took 2.1 to 3.0 s of CPU per clock with the extracted core and the schematic loop 1.8 s, on a host running eleven to twelve runs on eight cores, and the `model` bench about 2,300 s of CPU at each corner, three quarters of it in its transistor loop; CI prints the loop's figures at the end of its log. The whole CI run took 7,854 s on eight cores, with up to four simulations outside CI sharing the host, against the 30 minutes that CI aims at; the modulator's configuration ended SIGNOFF OPEN (only `switch_rail_excursion` failed, and it is pending) with both planted faults caught, and the core's SIGNOFF PASS. The time and stands in `signoff/pending` as `ci_wall_time`.
+The decks that signoff runs print ngspice's own process CPU (`cpu_s`, user plus system, read from `/proc` by the deck before it ends) and its elapsed time (`wall_s`), and the loop benches also print `cpu_s_per_clock`. CI prints these for every loop run at the end of its log, beside the run's wall time and the CPU of the whole run. In the CI run above the loop benches reported ngspice's analysis time instead, which on this build is elapsed time and not CPU: 2.1 to 3.0 s per clock with the extracted core and 1.8 s for the schematic loop, on a host running eleven to twelve runs on eight cores. The `model` bench took about 2,300 s of CPU at each corner, three quarters of it in its transistor loop. The whole CI run took 7,854 s on eight cores, with up to four simulations outside CI sharing the host, against the 30 minutes that CI aims at; the modulator's configuration ended SIGNOFF OPEN (only `switch_rail_excursion` failed, and it is pending) with both planted faults caught, and the core's SIGNOFF PASS. The time and stands in `signoff/pending` as `ci_wall_time`.
 
 ### The drawn core alone (`signoff/core.toml`)
 
@@ -90,7 +90,7 @@ The core is 196 by 295 um (57,883 um²), drawn by `layout/core.py`. signoff's DR
 
 ### Transistor spectrum
 
-`make spectrum` ran the transistor loop with the extracted core for 8,192 clocks of a -6 dBFS tone at 101.6 kHz at tt (`signoff sim spectrum/gyrerail.toml spectrum --corner tt`, 14,049 s of CPU on a loaded host), and the noiseless model of the CI run's `model` bench at tt on the same record. The transistor loop reads 67.3 dB of SQNR and the model 69.4 dB, so the model is 2.1 dB optimistic on the loop's own shaping at tt. The transistor spectrum carries a second harmonic at -74 dBc that the model's does not (-93 dBc), which accounts for part of the gap (`doc/plots/spectrum_compare.png`). No row holds this comparison.
+`make spectrum` ran the transistor loop with the extracted core for 8,192 clocks of a -6 dBFS tone at 101.6 kHz at tt (`signoff sim spectrum/gyrerail.toml spectrum --corner tt`, 14,049 s of ngspice's analysis time, which is elapsed time on this build, on a loaded host), and the noiseless model of the CI run's `model` bench at tt on the same record. The transistor loop reads 67.3 dB of SQNR and the model 69.4 dB, so the model is 2.1 dB optimistic on the loop's own shaping at tt. The transistor spectrum carries a second harmonic at -74 dBc that the model's does not (-93 dBc), which accounts for part of the gap (`doc/plots/spectrum_compare.png`). No row holds this comparison.
 
 ## Tools
 
@@ -108,7 +108,7 @@ and you run the project's own tests followed by the whole sign-off with
 
     make test
 
-`make test` draws the core (`make layout`, into `build/layout/core.gds`), then runs `signoff run signoff/core.toml` (the drawn core alone) beside `signoff run signoff/gyrerail.toml` (the modulator, with the core's extraction), and fails if either fails. `make bench BENCH=noise CORNER=ss_cold` runs one bench at one corner while you design; a bench that instantiates the core needs `make layout` first. `make crossings` runs each block's shortest bench at the corner crossings, outside CI, and writes `doc/crossings.md`. `make spectrum` runs the transistor loop with the extracted core for 8,192 clocks of a -6 dBFS tone at tt, outside CI, and the noiseless model of the last sign-off run on the same record. `make plots` makes the datasheet's plots from the last sign-off runs. CI runs `.ci/run`, which installs what it needs, runs `make test`, and prints `signoff/pending`, the loop's CPU time per clock and its wall time.
+`make test` draws the core (`make layout`, into `build/layout/core.gds`), then runs `signoff run signoff/core.toml` (the drawn core alone) beside `signoff run signoff/gyrerail.toml` (the modulator, with the core's extraction), and fails if either fails. `make bench BENCH=noise CORNER=ss_cold` runs one bench at one corner while you design; a bench that instantiates the core needs `make layout` first. `make crossings` runs each block's shortest bench at the corner crossings, outside CI, and writes `doc/crossings.md`. `make spectrum` runs the transistor loop with the extracted core for 8,192 clocks of a -6 dBFS tone at tt, outside CI, and the noiseless model of the last sign-off run on the same record. `make plots` makes the datasheet's plots from the last sign-off runs. CI runs `.ci/run`, which installs what it needs, runs `make test`, and prints `signoff/pending`, each loop run's process CPU per clock, and its own wall time and total CPU.
 
 ## Ports
 
@@ -140,7 +140,7 @@ The ideal bitstream mean at a DC input Vin is Vin/0.3 V, where a one counts +1 a
 | `signoff/` | The sign-off configurations (`gyrerail.toml`, `core.toml`), the specification's locked limits and the pending list |
 | `crossings/` | The corner crossings' configurations and `run_crossings.py`, which writes `doc/crossings.md` |
 | `spectrum/` | The configuration of `make spectrum` |
-| `tools/` | `bench_cpu.py` (CPU time per clock from a bench log), `noise_table.py` (the noise bench's contributor table), `run_schematic.sh` (the loop on the core's schematic), `spectrum.py` (in-band SNDR), `loop_spectrum.py` and `spectrum_compare.py` (`make spectrum`), `results_table.py` (the results tables of this page and the datasheet) |
+| `tools/` | `bench_cpu.py` (ngspice's process CPU, elapsed time and CPU per clock from a bench log), `noise_table.py` (the noise bench's contributor table), `run_schematic.sh` (the loop on the core's schematic), `spectrum.py` (in-band SNDR), `loop_spectrum.py` and `spectrum_compare.py` (`make spectrum`), `results_table.py` (the results tables of this page and the datasheet) |
 | `tests/` | Tests of the project's own scripts, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/datasheet.md`, `doc/plots/` | The datasheet, its plots and `make_plots.py`, which made them |
 | `doc/design_review.rst` | The faults found in the plan, their fixes and the runs that cover them |

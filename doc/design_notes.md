@@ -181,3 +181,19 @@ The noise row was worked at ss_cold's process at 125 C, its worst corner. Each a
 **Decimator adders.** With the flow's default synthesis, ABC turned the 19-bit adders into ripple chains and the slow corner's setup slack was 3.05 ns (`decimator_flow`). SYNTH_ARGS = -noabc keeps the parallel-prefix adders, and the slack is 5.42 ns.
 
 **Noise spectra for the datasheet.** The first `noise` deck that wrote its steered spectrum switched to that plot before it had computed its figures, so ngspice could not find the integrated totals and the run gave no value (`noise`, tt at 125 C). The deck now writes the steered spectrum after its figures are printed.
+
+## Bench timing and CPU
+
+**CPU read from ngspice's analysis time.** On this ngspice build "Total analysis time" and `rusage totalcputime` are elapsed time, not CPU. The CPU figures per clock earlier in these notes (0.24, 0.47 and 0.69 s) and the loop figures of the CI runs up to 65e0432 are therefore elapsed analysis time. Every deck that `tools/bench_cpu.py` reads now ends its control section with `shell cat /proc/$$/stat /proc/uptime`. ngspice puts its own process id in place of `$$`, so the line is ngspice's own stat, and the script takes user plus system ticks (fields 14 and 15) as `cpu_s` and the time since the process started as `wall_s`. On a small RC deck the line read 9.36 s, against 7.85 s of user and 1.52 s of system CPU from `/usr/bin/time` for the whole process. ngspice does not flush its output before a shell command, so the script finds the line wherever it lands, `tools/run_schematic.sh` runs ngspice line-buffered as signoff does, and `loop_dc`, which the `model` bench runs fully buffered, prints the line before its figures.
+
+**A second reset kicks the bias block.** When rst rises during operation, the four precharge copies' gates, which are held at vdd while rst is low, share their charge with the master gate. At tt the master gate jumps from 0.857 to 1.048 V within 25 ns, every bias current collapses for about 17 clocks, vcm falls from 1.108 to 0.897 V, and the DAC's filtered gate, which the bypass ties to the replica, falls by 0.10 V and then recharges through the replica (extracted core, ngspice on a copy of `loop_dc` at each corner that raises rst again for 192 clocks after 32 counted clocks). The table gives the DAC current (the sum of both degeneration voltages) and the clocks after the rise that it takes to come back, against its value at the end of the first reset.
+
+| Corner | Deepest DAC current | After 32 clocks | Within 0.1% | o2 common mode within 1 mV |
+|---|---|---|---|---|
+| tt | -27.6% | -5.9% | 79 clocks | 121 clocks |
+| ss_cold | -32.6% | -13.6% | 102 clocks | 134 clocks |
+| ff_hot | -21.5% | -3.1% | 69 clocks | 107 clocks |
+
+A reset in operation must therefore last about 2.1 us (134 clocks at ss_cold), against the 1.5 us after the supply ramp. The fix, which lies in the bias block and is open, is to hold the copies' gates near the master gate while rst is low. With a second reset of 32 clocks inside one transient, a copy of `loop_dc` read +0.53125 at +0.5 FS (3.1% FS) instead of +0.5 (tt, extracted core). `loop_dc` keeps one transient for each level, each from its own operating point with rst high, because a second reset that long would cost more clocks than the 64 of the first.
+
+**The core's supply current in the loop bench.** `.probe i(X,node)` reaches only instances at the top of a deck. For the core inside the top level (`xdut.xcore`) ngspice warns that it cannot find the instance line and ignores the probe, with the extraction and with the schematic alike. A copy of `loop_dc` that wires the modulator's blocks at its top, as `startup` does, and feeds the core through a 0 V source of its own read 83.8 uA and 150.8 uW for the core over the counted clocks, of 1.967 mW in all (the copy in place of the deck, `signoff sim signoff/gyrerail.toml loop_dc --corner tt`, extracted core). The reordered netlist also changed the count at -0.5 FS by one (-0.5 against -0.507812). `loop_dc` itself keeps the top level, because the `model` bench's assembly test reads it as its example of a deck that includes the top level.
