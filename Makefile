@@ -44,22 +44,25 @@ unit:
 # the project's tests, then the whole sign-off
 test: unit signoff
 
-# configurations signed off beside the modulator's, one line each, each on one job of its own
+# configurations signed off beside the modulator's, one line each
 SIDE_CONFIGS := \
 	signoff/core.toml
 
-# the modulator's long loop runs take every other core, and at least one job
+# Each side configuration takes three eighths of the cores, at most one for each of its three corners and at
+# least one, because the core's late-decision runs are nearly as long as a loop run. The modulator takes the
+# rest, and at least one job.
 CORES := $(shell nproc 2>/dev/null || echo 1)
-MODULATOR_JOBS := $(shell jobs=$$(( $(CORES) - $(words $(SIDE_CONFIGS)) )); echo $$(( jobs > 1 ? jobs : 1 )))
+SIDE_JOBS := $(shell jobs=$$(( $(CORES) * 3 / 8 )); jobs=$$(( jobs < 3 ? jobs : 3 )); echo $$(( jobs > 1 ? jobs : 1 )))
+MODULATOR_JOBS := $(shell jobs=$$(( $(CORES) - $(SIDE_JOBS) * $(words $(SIDE_CONFIGS)) )); echo $$(( jobs > 1 ? jobs : 1 )))
 
 # sign off the side configurations and the modulator at once, so that no short run waits on a long one;
 # print each side report after the modulator's, and fail if any run fails
 signoff: layout
 	mkdir -p build
-	@echo "signing off on $(CORES) cores: $(MODULATOR_JOBS) jobs for $(CONFIG), one for each of $(SIDE_CONFIGS)"
+	@echo "signing off on $(CORES) cores: $(MODULATOR_JOBS) jobs for $(CONFIG), $(SIDE_JOBS) for each of $(SIDE_CONFIGS)"
 	pids=""; \
 	for config in $(SIDE_CONFIGS); do \
-		signoff run -j 1 $$config > build/signoff_$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+		signoff run -j $(SIDE_JOBS) $$config > build/signoff_$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; \
 	signoff run -j $(MODULATOR_JOBS) $(CONFIG) || status=1; \

@@ -46,7 +46,7 @@ cq q 0 20f
 * because reset drops any set by the option command.
 .option method=gear chgtol=1e-15
 
-.save v(q) v(xcore.qb) v(clk) v(vdd) i(vdacp) i(vdacn)
+.save v(q) v(xcore.qb) v(xcore.clkd) v(clk) v(vdd) i(vdacp) i(vdacn)
 
 .control
 let fail = 0
@@ -113,12 +113,16 @@ foreach sign 1 -1
         meas tran iperiod avg idiff from=$&tfall to=$&tnext
         meas tran topen when steering=$&iperiod rise=1 from=$&tfall
         meas tran tpinfall when v(clk)=half fall=1 from=$&tfall
-        if iperiod < 0 | topen < 0 | tpinfall < 0
+        let tclkd = -1
+        meas tran tclkd when v(xcore.clkd)=half fall=1 from=$&tfall
+        if iperiod < 0 | topen < 0 | tpinfall < 0 | tclkd < 0
           echo "error: the window opening was not measured"
           let fail = 1
         end
         let window_open = topen - tpinfall
         set window_open = "$&window_open"
+        let clkd_fall = tclkd - tpinfall
+        set clkd_fall = "$&clkd_fall"
         set tpinfall = "$&tpinfall"
       end
     end
@@ -217,13 +221,14 @@ foreach sign 1 -1
   end
   destroy all
 
-* settling against overdrive
+* settling and charge against overdrive
 * A decision has settled once q and qb are both within 10% of their rails, after the last time either
 * crossed that line. One still short of it one period later counts as settling then. The first point,
-* 10 nV from the trip point, gives the margin. Overdrives from 1 uV go on the coarse value, so that
-* both values stay short.
+* 10 nV from the trip point, gives the margin, and its charge is held against the 1 mV point's, because a
+* q that settles before the window's half step may still move the charge once clkd has reached the window
+* logic. Overdrives from 1 uV go on the coarse value, so that both values stay short.
   set first = 1
-  foreach od 10e-9 1e-6 10e-6 100e-6 1e-3
+  foreach od 10e-9 1e-6 10e-6 1e-3
     if $od < 1e-6
       let point_coarse = coarse
       let point_fine = trip_fine + $sign*$od*1e9
@@ -275,6 +280,29 @@ foreach sign 1 -1
     let settle = tsettle - $tpinfall
     let signed_od = $sign*$od
     echo "settle_point = $&signed_od $&settle"
+    let idiff = i(vdacp) - i(vdacn)
+    let tend = tfall + period
+    let qint = 1
+    meas tran qint integ idiff from=$&tfall to=$&tend
+    if qint > 1e-9
+      echo "error: no charge measured at $od from the trip point, $kind"
+      let fail = 1
+    end
+    let charge_pc = $sign*qint*1e12
+    if $od < 1e-6
+      set charge_small = "$&charge_pc"
+    end
+    if $od > 1e-4
+      let charge_error = 100*($charge_small - charge_pc)/charge_pc
+      if $sign > 0
+        echo "charge_error_one_pct = $&charge_error"
+        set error_one = "$&charge_error"
+      else
+        echo "charge_error_zero_pct = $&charge_error"
+        let worst_error = (abs($error_one) + abs(charge_error) + abs(abs($error_one) - abs(charge_error)))/2
+        set worst_error = "$&worst_error"
+      end
+    end
     if $first = 1
       let margin_ns = ($window_open - settle)*1e9
       let settle_ns = settle*1e9
@@ -302,10 +330,14 @@ end
 if fail = 0
   let window_ns = $window_open*1e9
   echo "window_open_ns = $&window_ns"
+  let clkd_ns = $clkd_fall*1e9
+  echo "clkd_fall_ns = $&clkd_ns"
   echo "late_decision_margin_ns = $worst"
+  echo "late_charge_error_pct = $worst_error"
 else
   echo "error: a measurement failed, no margin printed"
 end
 rusage time
+shell cat /proc/$$/stat /proc/uptime
 .endc
 .end

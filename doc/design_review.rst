@@ -208,3 +208,98 @@ The plan for the noise work (tail and load degeneration, a filtered DAC referenc
      - Minor
      - The specification's row runs from 1 Hz, and the bench prints its band.
      - ``noise``.
+
+Review of the signed-off release
+--------------------------------
+
+The first release that stood whole was read as a designer would, and run on a clean clone and with one-decision decks on the extracted core down to 1 nV at tt and ss_cold. The cases below are the ones that the quantizer and switch-rail work answers; the numbers follow the review's own list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 19
+     - At ss_cold a decision near the chain's trip point was still moving at q when the DAC window opened, so part of that window was steered with the wrong sign, an error the loop does not shape. A noiseless transistor tone there read 37.4 dB of SQNR, and vsw dipped 34.7 mV. The charge row starts at 0.1 mV and the model returned a clean bit, so neither saw it.
+     - Serious
+     - LVT cross-coupled pairs in the StrongARM, LVT decision inverters and a flip-flop of clocked inverters with LVT data devices, so that no stage regenerates through a transmission gate near mid-rail. The model delivers the window at the old value until q settles.
+     - ``late_decision`` in ``signoff/core.toml`` at every corner (rows ``core_late_decision`` and ``core_late_charge``); ``loop_dc`` (row ``switch_rail_excursion``); the ``model`` bench at ss_cold; ``make spectrum CORNER=ss_cold``.
+   * - 20
+     - The switch rail's phase margin was measured in reset, where vsw carries about 15 uA, while converting adds about 33 uA. The LVT pass device kept only 0.058 V above saturation at ss_cold with that load, and the rail amplifier's output device was in triode at ff_hot.
+     - Moderate
+     - ``bias_loop`` measures the converting load in its own transient and holds the margin at both loads. The pass device is a standard-Vt pfet of W = 120, L = 0.5, which sets its gate lower and leaves 0.139 V at ss_cold and 0.506 V on the amplifier at ff_hot.
+     - ``bias_loop`` at every corner (row ``switch_rail_phase_margin``), which also prints both devices' margins.
+   * - 21
+     - The CPU figures were ngspice's analysis time, which is elapsed time on this build, so they measured the host's load, not the loop. The model's DC agreement ran a 960-clock transistor loop inside the bench that the planted model fault reruns at every corner.
+     - Moderate
+     - Every deck prints its own process statistics, and ``tools/bench_cpu.py`` reports process CPU and wall time apart. The DC agreement has its own bench, ``model_agreement``, so the fault reruns only the model.
+     - ``bench_cpu.py`` on every bench; the ``model_agreement`` bench; the wall time and total CPU that CI prints.
+
+Review of the plan for the quantizer chain and the signal path
+--------------------------------------------------------------
+
+The plan for the next work (the quantizer chain at every corner, the loop's distortion, the drawn signal path) was reviewed against the current design. The cases below are the ones that bear on the quantizer chain and CI; the numbers follow the review's own list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 26
+     - A late-decision margin at 10 nV would measure the bench. Bisecting on q just before the window settles inside the late band, the control language keeps six significant digits (a 10 nV step is lost beside a 1.5 mV trip point), and 16 steps stop at 153 nV.
+     - Serious
+     - ``late_decision`` bisects on q one period after the decision, passes the input as whole microvolts plus a separate offset in nanovolts, brackets each direction's trip point to 1 nV and fails a wider bracket or a one 10 nV under it, and integrates with Gear at a 10 ps maximum step from an option card, because ``reset`` drops options set in the control section. A rerun with reltol and vntol cut tenfold (``-D tolerances=...``) is recorded in the design notes.
+     - ``late_decision`` at every corner (rows ``core_late_decision`` and ``core_late_charge``).
+   * - 29
+     - CI would not close once every loop carries more extractions: 14 loop runs of 960 clocks on seven cores take two rounds, and a later machine may have two cores.
+     - Serious
+     - Job counts come from the machine's core count, CI prints its total CPU beside its wall time, and the model fault no longer reruns a transistor loop. One transient per DC test with a brief reset between levels was tried and dropped: a second rst kicks the bias block, and each level would then need more than 100 clocks of reset (design notes).
+     - CI's wall time and total CPU (``ci_wall_time`` in ``signoff/pending`` until they fit).
+   * - 30
+     - The quantizer's redesign and the start-up mend both spend the 33 uW left under 2.0 mW.
+     - Moderate
+     - The new chain may add at most 15 uW at tt. Its LVT devices and clocked inverters switch little more capacitance than the gates they replace.
+     - ``loop_dc`` at tt (row ``power``).
+
+Review of the quantizer chain
+-----------------------------
+
+Before it was built, the chain (LVT latch pairs and decision inverters, a clocked-inverter flip-flop on the pin clock) was given to one more reviewer with the specification, the plan and the circuit, who worked each case on the extracted core and small decks of the kit's devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The late-decision margin is timed to the DAC current's half step, which trails clkd by 0.89 ns at ss_cold. A q that settles after clkd but before that point still moves the charge: with 80 fF added on the slave's output, a one settled 0.29 ns after clkd, passed the time row, and carried 0.67% less charge.
+     - Moderate
+     - ``late_decision`` also integrates the DAC current over the 10 nV decision's period and holds it to the 1 mV decision's, and prints clkd's falling edge beside the window.
+     - ``late_decision`` (row ``core_late_charge``).
+   * - 2
+     - Taking clkb from clki through a minimum inverter, to stop the flip-flop's clocks overlapping low at the rising edge, delayed every one after a zero by the extra inverter: q settled 0.6 to 1.0 ns later, only 0.08 ns ahead of clkd at ff_hot, and a one after a one carried 0.30% more charge at fs, 1.98 V, 125 C.
+     - Moderate
+     - The buffer stays as it was, clkb from the pin and clki from clkb. The overlap it leaves was worked at every corner and is harmless: s rises at most 80 mV and q dips at most 10 mV, because the slave's keeper turns on early in clki's rise.
+     - ``dac_charge`` (row ``core_one_after_one``) and ``late_decision`` at every corner.
+   * - 3
+     - Clocking the flip-flop later from the delay line cannot add margin, because clks to the window opening is fixed at 7.19 ns at ss_cold. It only moves time from the master to the latch, and a tap late enough to help puts q inside the window.
+     - Minor
+     - Not built. The flip-flop keeps the pin clock.
+     - None needed.
+   * - 4
+     - ``late_decision`` took 1,309 to 1,489 s of CPU a corner in 68 transients.
+     - Minor
+     - The decision under test comes one period earlier and the settling points are four a direction, about 60 transients of 40 ns.
+     - ``bench_cpu.py`` on ``late_decision``.

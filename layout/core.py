@@ -462,39 +462,45 @@ def middle(net, *pin_lists):
 # mirror image with these nets swapped.
 MIRROR = {"sap": "san", "san": "sap", "latch.din": "latch.dip", "inp": "inn", "dum": "dec"}
 latch_west_n = [
-    fet("n", 0.42, 0.15, "dum", "sap", "vss", flip=True),
-    fet("n", 1, 0.15, "san", "sap", "latch.din", flip=True),
+    fet("nlvt", 0.42, 0.15, "dum", "sap", "vss", flip=True),
+    fet("nlvt", 1, 0.15, "san", "sap", "latch.din", flip=True),
     fet("n", 2, 0.15, "latch.din", "inp", "latch.tail", flip=True),
     fet("n", 2, 0.15, "latch.tail", "clks", "vss", flip=True),
 ]
 latch_west_p = [
-    fet("p", 0.84, 0.15, "dum", "sap", "vdd", flip=True),
+    fet("plvt", 0.84, 0.35, "dum", "sap", "vdd", flip=True),
     fet("p", 0.42, 0.15, "latch.din", "clks", "vdd", flip=True),
     fet("p", 0.84, 0.15, "san", "clks", "vdd", flip=True),
-    fet("p", 1, 0.15, "san", "sap", "vdd", flip=True),
+    fet("plvt", 1, 0.35, "san", "sap", "vdd", flip=True),
 ]
 
-# Retiming flip-flop
+# Retiming flip-flop: clocked inverters, their data devices LVT, west to east from the master's input
 flop_n = [
-    fet("n", 0.42, 0.15, "dec", "clki", "ff.m"),
-    fet("n", 0.42, 0.15, "ff.mf", "clkb", "ff.m"),
-    fet("n", 0.42, 0.15, "ff.mb", "ff.m", "vss"),
-    fet("n", 0.42, 0.15, "ff.mf", "ff.mb", "vss"),
-    fet("n", 0.42, 0.15, "ff.mb", "clkb", "ff.s"),
-    fet("n", 0.42, 0.15, "qb", "clki", "ff.s"),
+    fet("n", 0.42, 0.15, "ff.mb", "clki", "ff.min"),
+    fet("nlvt", 0.42, 0.15, "ff.min", "dec", "vss"),
+    fet("nlvt", 0.42, 0.15, "ff.m", "ff.mb", "vss"),
+    fet("nlvt", 0.42, 0.15, "ff.mfn", "ff.m", "vss"),
+    fet("n", 0.42, 0.15, "ff.mb", "clkb", "ff.mfn"),
+    fet("n", 0.42, 0.15, "ff.s", "clkb", "ff.sin"),
+    fet("nlvt", 0.42, 0.15, "ff.sin", "ff.m", "vss"),
     fet("n", 0.84, 0.15, "q", "ff.s", "vss"),
     fet("n", 0.84, 0.15, "q", "rst", "vss"),
+    fet("n", 0.42, 0.15, "ff.s", "clki", "ff.sfn"),
+    fet("n", 0.42, 0.15, "ff.sfn", "q", "vss"),
     fet("n", 0.84, 0.15, "qb", "q", "vss"),
 ]
 flop_p = [
-    fet("p", 0.42, 0.15, "dec", "clkb", "ff.m"),
-    fet("p", 0.42, 0.15, "ff.mf", "clki", "ff.m"),
-    fet("p", 0.84, 0.15, "ff.mb", "ff.m", "vdd"),
-    fet("p", 0.84, 0.15, "ff.mf", "ff.mb", "vdd"),
-    fet("p", 0.42, 0.15, "ff.mb", "clki", "ff.s"),
-    fet("p", 0.42, 0.15, "qb", "clkb", "ff.s"),
+    fet("p", 0.84, 0.15, "ff.mb", "clkb", "ff.mip"),
+    fet("plvt", 0.84, 0.35, "ff.mip", "dec", "vdd"),
+    fet("plvt", 0.84, 0.35, "ff.m", "ff.mb", "vdd"),
+    fet("plvt", 0.84, 0.35, "ff.mfp", "ff.m", "vdd"),
+    fet("p", 0.84, 0.15, "ff.mb", "clki", "ff.mfp"),
+    fet("p", 0.84, 0.15, "ff.s", "clki", "ff.sip"),
+    fet("plvt", 0.84, 0.35, "ff.sip", "ff.m", "vdd"),
     fet("p", 2.5, 0.15, "ff.qm", "ff.s", "vdd"),
     fet("p", 2.5, 0.15, "q", "rst", "ff.qm"),
+    fet("p", 0.84, 0.15, "ff.s", "clkb", "ff.sfp"),
+    fet("p", 0.84, 0.15, "ff.sfp", "q", "vdd"),
     fet("p", 1.68, 0.15, "qb", "q", "vdd"),
 ]
 
