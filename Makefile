@@ -25,11 +25,12 @@ layout:
 crossings:
 	python3 crossings/run_crossings.py
 
-# run the transistor loop with the extracted core for 8,192 clocks of a -6 dBFS tone at tt, outside CI, and
-# the noiseless model of the last sign-off run on the same record
+# run the transistor loop with the extracted core for four 8,192-clock records of a -6 dBFS tone at one corner
+# (CORNER, tt by default), outside CI, and the noiseless model of the last sign-off run on the same records
+TONE_BINS ?= 11,13,17,19
 spectrum: layout
-	signoff sim spectrum/gyrerail.toml spectrum --corner tt --samples 0 --out build/spectrum -j 1
-	python3 tools/spectrum_compare.py --loop build/spectrum/spec/spectrum/tt --model build/signoff/gyrerail/spec/model/tt
+	signoff sim spectrum/gyrerail.toml spectrum --corner $(CORNER) --samples 0 --at tone_bin=$(TONE_BINS) -j 4 --out build/spectrum_$(CORNER)
+	python3 tools/spectrum_compare.py --model build/signoff/gyrerail/spec/model/$(CORNER) build/spectrum_$(CORNER)/spec/spectrum/$(CORNER)_tone_bin_*
 
 # make the datasheet's plots from the last sign-off runs, in a virtual environment with matplotlib
 plots:

@@ -2,9 +2,10 @@ Gyrerail loop spectrum at -6 dBFS
 .include $ROOT/netlist/gyrerail.spice
 .include $ROOT/netlist/core.spice
 
-* Bin 13 of an 8192-clock record at 64 MHz puts the tone at 101.5625 kHz, coherent over the record.
+* A whole number of cycles in the 8192-clock record keeps the tone coherent; bin 13 is 101.5625 kHz.
 .param period=15.625n edge=0.1n clock_delay=1n reset_clocks=64 settle_clocks=64 counted=8192
-.param tone=101562.5 amplitude=0.15
+.param tone_bin=13 amplitude=0.15
+.param tone={tone_bin/(counted*period)}
 .param release={clock_delay + reset_clocks*period + period/2}
 .param first_count={release + settle_clocks*period + period/2 + edge/2}
 .param stop_time={first_count + (counted - 1)*period + period/4}
@@ -48,5 +49,6 @@ echo "vdd_v = $&vdd_now"
 let clocks = stop_time/period
 echo "clocks_simulated = $&clocks"
 rusage time
+shell cat /proc/$$/stat /proc/uptime
 .endc
 .end

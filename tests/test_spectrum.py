@@ -39,6 +39,25 @@ class SpectrumTest(unittest.TestCase):
         second, _ = spectrum.sndr_db(louder, CLOCK, 500e3)
         self.assertAlmostEqual(first - second, 3.01, delta=0.3)
 
+    def test_averaged_records_add_their_noise_powers(self):
+        print("checking that averaging two records averages their noise powers, not their SNDRs")
+        quiet, first = tone_with_noise(0.5, 0.01, 103)
+        loud, second = tone_with_noise(0.5, 0.03, 107, seed=7)
+        expected = 10 * np.log10((0.5 ** 2 / 2) / ((0.01 ** 2 + 0.03 ** 2) / 2 * 500e3 / (CLOCK / 2)))
+        value = spectrum.averaged_sndr_db([quiet, loud], CLOCK, 500e3, [103, 107])
+        self.assertAlmostEqual(value, expected, delta=0.5)
+        self.assertLess(value, (first + second) / 2 - 2)
+        swapped = spectrum.averaged_sndr_db([loud, quiet], CLOCK, 500e3, [107, 103])
+        self.assertAlmostEqual(value, swapped, places=9)
+
+    def test_averaged_records_need_a_bin_each(self):
+        print("checking that records without a tone bin each are refused")
+        record, _ = tone_with_noise(0.5, 0.01, 103)
+        with self.assertRaises(ValueError):
+            spectrum.averaged_sndr_db([record, record], CLOCK, 500e3, [103])
+        with self.assertRaises(ValueError):
+            spectrum.averaged_sndr_db([], CLOCK, 500e3, [])
+
     def test_band_edge_counts(self):
         print("checking that a 1 MHz band reads 3 dB below a 500 kHz band")
         record, _ = tone_with_noise(0.5, 0.01, 103)

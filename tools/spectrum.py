@@ -18,8 +18,8 @@ def band_spectrum(record):
     return np.abs(spectrum) ** 2 / np.sum(window ** 2) / len(record)
 
 
-def sndr_db(record, clock_hz, band_hz, tone_bin=None):
-    """Return (SNDR in dB, tone bin) of a record sampled at clock_hz, over 0 to band_hz.
+def band_powers(record, clock_hz, band_hz, tone_bin=None):
+    """Return (tone power, noise and distortion power, tone bin) of a record, over 0 to band_hz.
 
     The tone takes its bin and two either side, and the lowest three bins are left out as DC. Every
     other bin up to the band edge counts as noise and distortion.
@@ -38,7 +38,23 @@ def sndr_db(record, clock_hz, band_hz, tone_bin=None):
     noise = power[DC_BINS:edge + 1].sum() - signal
     if signal <= 0 or noise <= 0:
         raise ValueError("the record has no tone or no noise in the band")
+    return signal, noise, tone_bin
+
+
+def sndr_db(record, clock_hz, band_hz, tone_bin=None):
+    """Return (SNDR in dB, tone bin) of a record sampled at clock_hz, over 0 to band_hz."""
+    signal, noise, tone_bin = band_powers(record, clock_hz, band_hz, tone_bin)
     return 10 * np.log10(signal / noise), tone_bin
+
+
+def averaged_sndr_db(records, clock_hz, band_hz, tone_bins):
+    """Return the SNDR in dB of the tone and noise powers averaged over several records, one tone bin each."""
+    if len(records) == 0 or len(records) != len(tone_bins):
+        raise ValueError("give one tone bin for each record, and at least one record")
+    powers = [band_powers(record, clock_hz, band_hz, tone_bin)[:2] for record, tone_bin in zip(records, tone_bins)]
+    signal = np.mean([power[0] for power in powers])
+    noise = np.mean([power[1] for power in powers])
+    return 10 * np.log10(signal / noise)
 
 
 def read_bits(path):

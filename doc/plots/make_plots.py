@@ -34,6 +34,7 @@ FULL_SCALE = 0.3
 
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import spectrum  # noqa: E402
+import spectrum_compare  # noqa: E402
 
 
 def save(figure, name):
@@ -191,12 +192,13 @@ def plot_dc_transfer(modulator):
 
 def plot_spectrum_compare(loop_folder):
     """Plot the transistor loop's spectrum beside the noiseless model's on the same record."""
+    tone_bin = spectrum_compare.record_tone_bin(loop_folder)
     figure, axes = plt.subplots(1, 2, figsize=(8.0, 3.4), dpi=100, sharey=True)
     for side, (name, label) in zip(axes, (("bits.txt", "transistor loop, extracted core"),
                                           ("model_quiet.txt", "model, noise off"))):
         path = os.path.join(loop_folder, name)
         bits = spectrum.read_bits(path)
-        value, _ = spectrum.sndr_db(bits, CLOCK_HZ, BAND_HZ, tone_bin=13)
+        value, _ = spectrum.sndr_db(bits, CLOCK_HZ, BAND_HZ, tone_bin=tone_bin)
         frequency, level = power_dbfs(bits)
         side.semilogx(frequency, level, linewidth=0.7)
         side.axvline(BAND_HZ, color="black", linewidth=0.8, linestyle="--")
@@ -265,8 +267,9 @@ def main(argv):
                         help="run folder of signoff run signoff/gyrerail.toml")
     parser.add_argument("--core", default=os.path.join(ROOT, "build", "signoff", "core"),
                         help="run folder of signoff run signoff/core.toml")
-    parser.add_argument("--spectrum", default=os.path.join(ROOT, "build", "spectrum", "spec", "spectrum", "tt"),
-                        help="run folder of make spectrum")
+    parser.add_argument("--spectrum", default=os.path.join(ROOT, "build", "spectrum_ss_cold", "spec", "spectrum",
+                                             "ss_cold_tone_bin_13.0"),
+                        help="run folder of one record of make spectrum")
     parser.add_argument("--only", nargs="*", default=None, help="plots to make, by name")
     args = parser.parse_args(argv[1:])
     os.makedirs(OUTPUT_WORK, exist_ok=True)
