@@ -7,7 +7,9 @@ Gyrerail DAC charge against latch overdrive
 Vdd vdd 0 {vdd}
 Vclk clksrc 0 pulse(0 {vdd} 1n 100p 100p 7.7125n 15.625n)
 Rclk clksrc clk 50
-Vrst rst 0 pwl(0 {vdd} 12.6n {vdd} 12.7n 0)
+* rst falls with the first falling clock edge, so the first decision's window is whole and the decision under
+* test follows a full period of the opposite bit
+Vrst rst 0 pwl(0 {vdd} 8.8n {vdd} 8.9n 0)
 
 * Bias block with its reference
 Vref_source vref_drive 0 0.9
@@ -20,8 +22,10 @@ Vdacn dacn 0 1.1
 
 * Second integrator output impedance, Rz and C2 per side
 * The input step is applied at the bottom plates, so it reaches the latch at once and kickback stays on C2.
-Vstepp botp 0 pwl(0 {vzero/2} 21.6n {vzero/2} 22.6n {vx/2})
-Vstepn botn 0 pwl(0 {-vzero/2} 21.6n {-vzero/2} 22.6n {-vx/2})
+* A strong decision in the first period reaches q when rst falls, and the decision under test follows in
+* the second.
+Vstepp botp 0 pwl(0 {vzero/2} 10.6n {vzero/2} 11.6n {vx/2})
+Vstepn botn 0 pwl(0 {-vzero/2} 10.6n {-vzero/2} 11.6n {-vx/2})
 Vcmp refp botp 1.1
 Vcmn refn botn 1.1
 Rdcp o2p refp 1G
@@ -42,15 +46,15 @@ Cq q 0 20f
 .control
 let fail = 0
 
-* Sample q after the second decision
-let tq2 = 1e-9 + 2.75*15.625e-9
+* Sample q after the decision under test
+let tq2 = 1e-9 + 1.75*15.625e-9
 
 * Check the bisection bounds
 set lo = -5e-3
 set hi = 5e-3
 alterparam vx = $lo
 reset
-tran 10p 45n
+tran 10p 30n
 let qv = -1
 meas tran qv find v(q) at=$&tq2
 let half = v(vdd)[0]/2
@@ -61,7 +65,7 @@ end
 destroy all
 alterparam vx = $hi
 reset
-tran 10p 45n
+tran 10p 30n
 let qv = -1
 meas tran qv find v(q) at=$&tq2
 let half = v(vdd)[0]/2
@@ -73,12 +77,12 @@ destroy all
 
 * Bisect for the trip point
 let step = 0
-while step < 16
+while step < 12
   let mid = ($lo + $hi)/2
   set midv = "$&mid"
   alterparam vx = $midv
   reset
-  tran 10p 45n
+  tran 10p 30n
   let qv = -1
   meas tran qv find v(q) at=$&tq2
   let half = v(vdd)[0]/2
@@ -109,14 +113,14 @@ foreach od 0.1e-3 0.3e-3 1e-3 3e-3 10e-3 50e-3
   set vinv = "$&vin"
   alterparam vx = $vinv
   reset
-  tran 10p 75n
+  tran 10p 59n
   let half = v(vdd)[0]/2
   let idiff = i(vdacp) - i(vdacn)
 * Integrate the excess over a fixed current, because measured values keep only six digits
   let iexcess = idiff - 110e-6
 * The period starts at the falling pin edge, so that a slow delay line at a cold corner keeps the
 * whole window inside it
-  let t1 = 1e-9 + 2.5*15.625e-9
+  let t1 = 1e-9 + 1.5*15.625e-9
   let t2 = t1 + 15.625e-9
   let t3 = t2 + 15.625e-9
   let q1v = -1
@@ -166,7 +170,7 @@ foreach od 0.1e-3 0.3e-3 1e-3 3e-3 10e-3 50e-3
     end
     let ratio = 100*(qnext - qone)/qone
     set oneafterone = "$&ratio"
-    let tpin = 1e-9 + 2.5*15.625e-9
+    let tpin = 1e-9 + 1.5*15.625e-9
     let tnext = tpin + 15.625e-9
 * The mean over the period is half the steered step and ignores the spikes at the switching edges.
     let iperiod = -1
@@ -185,7 +189,7 @@ foreach od 0.1e-3 0.3e-3 1e-3 3e-3 10e-3 50e-3
     meas tran tqbfall when v(xcore.qb)=half fall=1 from=$&tpin
     let tpast = topen + 1e-9
     meas tran tclose when steering=$&threshold fall=1 from=$&tpast
-    let tclose0 = 1e-9 + 3*15.625e-9
+    let tclose0 = 1e-9 + 2*15.625e-9
     meas tran tlatch when v(xcore.clks)=half rise=1 from=$&tclose0
     let tflat1 = topen + 1e-9
     let tflat2 = tclose - 1e-9
@@ -218,11 +222,11 @@ let vin = $tripv - 10e-3
 set vinv = "$&vin"
 alterparam vx = $vinv
 reset
-tran 10p 60n
+tran 10p 44n
 let half = v(vdd)[0]/2
 let idiff = i(vdacp) - i(vdacn)
 let iexcess = idiff + 110e-6
-let t1 = 1e-9 + 2.5*15.625e-9
+let t1 = 1e-9 + 1.5*15.625e-9
 let t2 = t1 + 15.625e-9
 let q1v = 10
 let qzexcess = 1

@@ -229,3 +229,32 @@ The change adds no current, and the divider draws about 0.1 uA less through the 
 A reset in operation must therefore last about 2.1 us (134 clocks at ss_cold), against the 1.5 us after the supply ramp. The fix, which lies in the bias block and is open, is to hold the copies' gates near the master gate while rst is low. With a second reset of 32 clocks inside one transient, a copy of `loop_dc` read +0.53125 at +0.5 FS (3.1% FS) instead of +0.5 (tt, extracted core). `loop_dc` keeps one transient for each level, each from its own operating point with rst high, because a second reset that long would cost more clocks than the 64 of the first.
 
 **The core's supply current in the loop bench.** `.probe i(X,node)` reaches only instances at the top of a deck. For the core inside the top level (`xdut.xcore`) ngspice warns that it cannot find the instance line and ignores the probe, with the extraction and with the schematic alike. A copy of `loop_dc` that wires the modulator's blocks at its top, as `startup` does, and feeds the core through a 0 V source of its own read 83.8 uA and 150.8 uW for the core over the counted clocks, of 1.967 mW in all (the copy in place of the deck, `signoff sim signoff/gyrerail.toml loop_dc --corner tt`, extracted core). The reordered netlist also changed the count at -0.5 FS by one (-0.5 against -0.507812). `loop_dc` itself keeps the top level, because the `model` bench's assembly test reads it as its example of a deck that includes the top level.
+
+## Quantizer chain at every corner
+
+The figures in this section come from `late_decision` on the extracted core (`signoff sim signoff/core.toml late_decision --corner X`), which bisects the chain's trip point at q to 1 nV for a one after a strong zero and for a zero after a strong one, and times q and qb to within 10% of their rails. Times are after the pin's falling edge.
+
+**Late decisions at ss_cold.** With the first chain (standard-Vt StrongARM, minimum decision inverters, a flip-flop of minimum transmission gates) a one 10 nV over its trip point (3.155 mV) settled 11.7 ns after the falling edge and a zero 12.9 ns, while the window opens at 4.0 ns, so the margin read -8.92 ns and the 10 nV decision carried 180% less charge than a 1 mV one (its window steered mostly the wrong way). q still moved in the window 100 uV from the trip point (2.4 ns at 100 uV, 6.1 ns at 10 uV, 8.3 ns at 1 uV). At tt and ff_hot the same chain settled in 1.08 to 1.33 ns and 0.86 to 0.99 ns, margins 1.28 and 1.02 ns. The latch's outputs balance near 0.75 V at ss_cold, where standard devices carry little current, the flip-flop's master closes 3.66 ns after clks, and it then regenerates through transmission gates of about 2.7 MOhm near mid-rail. The same event set the 34.7 mV of `switch_rail_excursion` at ss_cold.
+
+**Options lost at reset.** ngspice's `reset` drops every option that the `option` command set in a control section, even one given between `reset` and `tran`; only `.option` cards survive. `dac_charge` set Gear that way before its alterparam and reset loop, so its transients ran the trapezoidal rule. Its Gear option is now a card, as are `late_decision`'s (Gear, chgtol 1e-15).
+
+**LVT latch pairs alone.** With only the StrongARM's cross-coupled pairs LVT, the margin at ss_cold rose to -1.33 ns: 10 nV settled at 5.3 ns and 100 nV at 2.1 ns (one after a zero). The latch then resolved 10 nV about 3.5 ns after clks, inside the master's 1.1 ns setup, and the master's own slow regeneration set the rest. Not kept alone.
+
+**The chain as built.** The StrongARM's cross-coupled pairs are LVT (nfet 1/0.15, pfet 1/0.35), the decision inverter and its dummy are LVT, and the flip-flop's master and slave are clocked inverters whose data devices are LVT, so nothing regenerates through a transmission gate. An LVT inverter pair at its trip point at ss_cold carries 126 uS of gm against 13.4 uS for the standard one. The flip-flop keeps the pin clock.
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Trip point at q, one / zero | 0.737 / 0.464 mV | 0.957 / 0.684 mV | 0.434 / 0.160 mV |
+| q settled at 10 nV, one / zero | 1.19 / 1.54 ns | 2.25 / 2.37 ns | 0.95 / 1.18 ns |
+| q settled at 1 mV, one / zero | 1.19 / 1.54 ns | 1.81 / 2.37 ns | 0.95 / 1.18 ns |
+| clkd falls / window opens | 1.97 / 2.65 ns | 3.18 / 4.06 ns | 1.47 / 2.05 ns |
+| `late_decision_margin_ns` | 1.11 | 1.68 | 0.87 |
+| `late_charge_error_pct` | 0.0004 | 0.087 | 0.0008 |
+
+`dac_charge` on the same extraction reads a spread of 0.00013, 0.00062 and 0.00005% from 0.1 to 50 mV, one after one -0.041, 0.004 and -0.080%, td - tcq 1.69, 2.51 and 1.32 ns and delta 0.35, 0.33 and 0.39 ns at tt, ss_cold and ff_hot, against a spread of 0.099% at ss_cold before, where the 0.1 mV decision was itself late. A zero carries 0.43, 0.33 and 0.35% less charge than a one (1.757 against 1.765 pC at tt), a small gain and offset term of the DAC that the loop's DC transfer includes. With the old bias block, `loop_dc` read 7.6 mV of vsw excursion at ss_cold and 1.9717 mW at tt against 1.9666 mW for the first chain, so the chain costs about 5 uW at tt (`signoff sim signoff/gyrerail.toml loop_dc --corner X --samples 0`). The core's own supply current cannot be printed in `loop_dc`, because ngspice's `.probe` does not reach an instance inside the top level, so the chain's cost is the difference of the two runs of one bench.
+
+**Clocks overlapping at the rising edge.** clkb comes from the pin and clki from clkb, so both are low for 0.24 to 0.51 ns at the rising edge, when only the flip-flop's pMOS clock devices conduct and a zero from the precharged latch could race through the master and the slave to q while the window is still open. Taking clkb from clki through another inverter, so that both are high instead, delayed every one after a zero by that inverter: q settled 0.6 to 1.0 ns later (1.19 to 1.79 ns at tt), only 0.08 ns ahead of clkd at ff_hot. Worked on the extraction at every corner, the race of the original order moves s by at most 80 mV and q by at most 10 mV, because the slave's keeper turns on early in clki's rise, so the original order is kept.
+
+**Tolerances of `late_decision`.** With reltol and vntol cut tenfold (`signoff sim signoff/core.toml late_decision --corner ss_cold -D tolerances="reltol=1e-4 vntol=1e-7"`) the trip points moved by 1.5 uV (0.9553 and 0.6822 mV) and the margins by less than 1 ps (1.8039 and 1.6848 ns against 1.8042 and 1.6849 ns), so the figure measures the chain and not the solver; the printed trip point is good to a few microvolts, not to its 1 nV bracket.
+
+**Bench time of `dac_charge` and `late_decision`.** About 60 transients of 40 ns at a 10 ps step take 1,050 to 1,080 s of CPU a corner on a host running seven simulations (`cpu_s` of the runs above). The decision under test comes in the second period, after a strong decision made while rst is still high, rather than in the third, and the settling points are four a direction. Under load the first version passed signoff's 30-minute time-out, so the bench has an hour. `dac_charge` did the same: its decision under test now follows the strong one in the first period, with rst falling at the first falling clock edge so that the first window is whole, and it bisects to 2.4 uV in 12 steps, which is ample for its 0.1 mV lowest overdrive. It takes 330 s of CPU a corner against 568 s before, and reads the same charge of a one to 0.02%.
