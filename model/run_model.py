@@ -88,9 +88,11 @@ class Bench:
         stem = os.path.splitext(name)[0]
         self.assemble(deck, name)
         say(f"running ngspice on {name}")
+        start = cpu_seconds()
         with open(self.path(stem + ".log"), "w", encoding="utf-8") as log:
             result = subprocess.run(["ngspice", "-b", name], cwd=self.folder, stdout=log,
                                     stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        say(f"{name} took {cpu_seconds() - start:.1f} s of CPU")
         with open(self.path(stem + ".log"), encoding="utf-8", errors="replace") as handle:
             text = handle.read()
         if result.returncode != 0:
@@ -299,9 +301,15 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def main():
+MODES = ("tone", "agreement")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in MODES:
+        raise ValueError(f"usage: run_model.py {'|'.join(MODES)}")
+    mode = argv[1]
     bench = Bench()
-    say(f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, working in {bench.folder}")
+    say(f"{mode} at corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, working in {bench.folder}")
     start = cpu_seconds()
     model = {"T_CLK": [PERIOD]}
     gm = bench.transconductors(model)
@@ -314,22 +322,23 @@ def main():
     figure("blocks_cpu_s", blocks - start, 4)
 
     bench.build(model)
-    bench.tone()
-    model_means = bench.model_dc()
-    modelled = cpu_seconds()
-    figure("model_cpu_s", modelled - blocks, 4)
-
-    transistor_means = bench.transistor_dc()
-    looped = cpu_seconds()
-    figure("loop_cpu_s", looped - modelled, 4)
-    figure("dc_agreement_pct_fs", measure.agreement_pct_fs(model_means, transistor_means), 6)
-    figure("cpu_s", looped - start, 4)
+    if mode == "tone":
+        bench.tone()
+        figure("model_cpu_s", cpu_seconds() - blocks, 4)
+    else:
+        model_means = bench.model_dc()
+        modelled = cpu_seconds()
+        figure("model_cpu_s", modelled - blocks, 4)
+        transistor_means = bench.transistor_dc()
+        figure("loop_cpu_s", cpu_seconds() - modelled, 4)
+        figure("dc_agreement_pct_fs", measure.agreement_pct_fs(model_means, transistor_means), 6)
+    figure("cpu_s", cpu_seconds() - start, 4)
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv))
     except (OSError, ValueError, subprocess.SubprocessError) as error:
         print(f"run_model: {error}", file=sys.stderr)
         sys.exit(1)
