@@ -9,6 +9,7 @@ typedef real gyrerail_gm_table_t [0:120];
 typedef real gyrerail_gm2_table_t [0:60];
 typedef real gyrerail_reset_table_t [0:12];
 typedef real gyrerail_sections_t [0:7];
+typedef real gyrerail_settle_t [0:4];
 
 // a linear transfer over a table's span: current = slope * input
 function automatic gyrerail_gm_table_t gyrerail_gm_line(real slope, real span);
@@ -48,12 +49,16 @@ module gyrerail_model #(
   parameter real ONE_AFTER_ONE = 0.0,
   parameter real TD = 0.0,
   parameter real WINDOW = 15.625e-9 / 2.0,
-  // latch: its clock after the window closes, s; its offset at o2, V; its resolution time at 1 mV of
-  // overdrive and the time constant of its growth as the overdrive falls, s
+  // quantizer chain (latch, decision inverter and flip-flop): the latch clock after the window closes, s;
+  // the trip points at o2 for a one after a zero and for a zero after a one, read at q, V; and the time
+  // from the falling clock edge until q settles after a change of bit, at rising overdrives past the trip
+  // point, s
   parameter real DELTA = 0.0,
-  parameter real OFFSET = 0.0,
-  parameter real RESOLVE_1MV = 0.0,
-  parameter real RESOLVE_TAU = 0.0,
+  parameter real TRIP_ONE = 0.0,
+  parameter real TRIP_ZERO = 0.0,
+  parameter gyrerail_settle_t SETTLE_OVERDRIVE = '{10.0e-9, 1.0e-6, 10.0e-6, 100.0e-6, 1.0e-3},
+  parameter gyrerail_settle_t SETTLE_ONE = '{default: 0.0},
+  parameter gyrerail_settle_t SETTLE_ZERO = '{default: 0.0},
   // reset states of v1, v2 and vc at inputs spaced evenly from -RESET_SPAN to +RESET_SPAN, V
   parameter real RESET_SPAN = 0.3,
   parameter gyrerail_reset_table_t RESET_V1 = '{default: 0.0},
@@ -96,13 +101,18 @@ module gyrerail_model #(
   real now;
   real n_in;
   real i_in;
+  real dac_gain;
   logic decision;
+  real overdrive;
   logic last_bit;
   logic last_valid;
+  real last_i;
 
-  // the DAC pulse in flight, absolute times and its current
+  // the DAC pulse in flight: absolute times, the time q settles, and the currents before and after it
   real pulse_start;
   real pulse_end;
+  real pulse_settle;
+  real pulse_old_i;
   real pulse_i;
 
   // noise generators: 0 at the input, 1 on the DAC charge
@@ -213,20 +223,37 @@ module gyrerail_model #(
 
   // ---- loop
 
-  // latch decision on v2
-  // A decision that resolves after the falling edge has closed the flip-flop's master reads as a zero, the
-  // latch's precharged output.
-  function automatic logic latch(input real v);
-    real overdrive;
-    real resolve;
-    overdrive = v - OFFSET;
-    if (RESOLVE_1MV > 0.0 || RESOLVE_TAU > 0.0) begin
-      if (overdrive == 0.0) return 1'b0;
-      resolve = RESOLVE_1MV + RESOLVE_TAU * $ln(1.0e-3 / (overdrive < 0.0 ? -overdrive : overdrive));
-      if (resolve < 0.0) resolve = 0.0;
-      if (T_DECIDE + resolve >= HALF) return 1'b0;
+  // decision on v2, as q will hold it
+  // The chain's trip point depends on the bit that q holds. Each trip point already counts the decisions
+  // that resolve too late for the flip-flop's master, because it is read at q.
+  function automatic void latch(input real v);
+    real trip;
+    trip = last_bit ? TRIP_ZERO : TRIP_ONE;
+    decision = v > trip;
+    overdrive = decision ? v - trip : trip - v;
+  endfunction
+
+  // settling of q after the falling edge when the bit changes, linear in ln(overdrive) between the
+  // curve's points and held beyond its ends
+  function automatic real settle_time(input logic bit_now, input real over);
+    real x;
+    real x0;
+    real x1;
+    real t0;
+    real t1;
+    if (over <= SETTLE_OVERDRIVE[0]) return bit_now ? SETTLE_ONE[0] : SETTLE_ZERO[0];
+    if (over >= SETTLE_OVERDRIVE[4]) return bit_now ? SETTLE_ONE[4] : SETTLE_ZERO[4];
+    x = $ln(over);
+    for (int k = 0; k < 4; k++) begin
+      if (over <= SETTLE_OVERDRIVE[k + 1]) begin
+        x0 = $ln(SETTLE_OVERDRIVE[k]);
+        x1 = $ln(SETTLE_OVERDRIVE[k + 1]);
+        t0 = bit_now ? SETTLE_ONE[k] : SETTLE_ZERO[k];
+        t1 = bit_now ? SETTLE_ONE[k + 1] : SETTLE_ZERO[k + 1];
+        return t0 + (x - x0) / (x1 - x0) * (t1 - t0);
+      end
     end
-    return overdrive > 0.0;
+    return bit_now ? SETTLE_ONE[4] : SETTLE_ZERO[4];
   endfunction
 
   // Each state is a differential voltage and each current a differential current, with C and G those of
@@ -273,8 +300,9 @@ module gyrerail_model #(
     end
   endfunction
 
-  // Half a period from the current edge, in steps of T/64 split at the DAC pulse's edges and at the
-  // latch's decision when it falls in this half.
+  // Half a period from the current edge, in steps of T/64 split at the DAC pulse's edges, at the settling
+  // of q inside the window and at the latch's decision when it falls in this half. Inside the window the
+  // DAC carries the old bit's current until q settles.
   function automatic void run_half(input logic deciding);
     real t;
     real t_next;
@@ -286,29 +314,41 @@ module gyrerail_model #(
     pending = deciding;
     while (t < now + HALF - EPS) begin
       if (pending && t >= t_decide - EPS) begin
-        decision = latch(v2);
+        latch(v2);
         pending = 1'b0;
       end
       t_next = now + H * ($floor((t - now) / H + 1.0e-6) + 1.0);
       if (t_next > now + HALF) t_next = now + HALF;
       if (pulse_start > t + EPS && pulse_start < t_next) t_next = pulse_start;
       if (pulse_end > t + EPS && pulse_end < t_next) t_next = pulse_end;
+      if (pulse_settle > pulse_start && pulse_settle < pulse_end && pulse_settle > t + EPS &&
+          pulse_settle < t_next) t_next = pulse_settle;
       if (pending && t_decide > t + EPS && t_decide < t_next) t_next = t_decide;
-      i_dac = (t >= pulse_start - EPS && t_next <= pulse_end + EPS) ? pulse_i : 0.0;
+      i_dac = 0.0;
+      if (t >= pulse_start - EPS && t_next <= pulse_end + EPS)
+        i_dac = t_next <= pulse_settle + EPS ? pulse_old_i : pulse_i;
       advance(t_next - t, i_dac);
       t = t_next;
     end
     // a latch clock at or after the falling edge comes too late for the flip-flop
-    if (pending) decision = 1'b0;
+    if (pending) begin
+      decision = 1'b0;
+      overdrive = 0.0;
+    end
   endfunction
 
+  // The flip-flop is cleared, so q holds a zero when reset ends.
   function automatic void hold_reset();
     v1 = reset_of(vin, 1);
     v2 = reset_of(vin, 2);
     vc = reset_of(vin, 3);
+    last_bit = 1'b0;
+    last_i = -Q_ZERO / WINDOW;
     pulse_i = 0.0;
+    pulse_old_i = 0.0;
     pulse_start = -1.0;
     pulse_end = -1.0;
+    pulse_settle = -1.0;
   endfunction
 
   initial begin
@@ -319,10 +359,14 @@ module gyrerail_model #(
     n_in = 0.0;
     i_in = 0.0;
     decision = 1'b0;
+    overdrive = 0.0;
     last_bit = 1'b0;
     last_valid = 1'b0;
+    last_i = -Q_ZERO / WINDOW;
     pulse_start = -1.0;
     pulse_end = -1.0;
+    pulse_settle = -1.0;
+    pulse_old_i = 0.0;
     pulse_i = 0.0;
     q = 1'b0;
     started[0] = 1'b0;
@@ -338,13 +382,14 @@ module gyrerail_model #(
       i_in = gm_of(vin + n_in);
       if (rst) begin
         hold_reset();
-        decision = latch(v2);
+        latch(v2);
         if (T_DECIDE >= HALF) decision = 1'b0;
       end else begin
         run_half(1'b1);
       end
     end else begin
       // falling edge: the flip-flop passes the decision to q, and the DAC window of that bit opens TD later
+      // A change of bit that settles inside the window leaves the old bit's current flowing until then.
       i_in = gm_of(vin + n_in);
       if (rst) begin
         q <= 1'b0;
@@ -356,7 +401,14 @@ module gyrerail_model #(
         pulse_end = now + TD + WINDOW;
         pulse_i = (decision ? Q_ONE : -Q_ZERO) / WINDOW;
         if (last_valid && decision == last_bit) pulse_i = pulse_i * (1.0 + ONE_AFTER_ONE);
-        if (NOISE) pulse_i = pulse_i * (1.0 + noise_sample(1'b1, NOISE_DAC_WHITE, NOISE_DAC_SECTIONS));
+        pulse_old_i = decision == last_bit ? pulse_i : last_i;
+        pulse_settle = decision == last_bit ? now : now + settle_time(decision, overdrive);
+        last_i = pulse_i;
+        if (NOISE) begin
+          dac_gain = 1.0 + noise_sample(1'b1, NOISE_DAC_WHITE, NOISE_DAC_SECTIONS);
+          pulse_i = pulse_i * dac_gain;
+          pulse_old_i = pulse_old_i * dac_gain;
+        end
         last_bit = decision;
         last_valid = 1'b1;
         run_half(1'b0);

@@ -348,16 +348,55 @@ def section_density(frequency, white, sections, corners):
     return np.sqrt(power)
 
 
-# ---- latch
+# ---- quantizer chain
 
-def fit_resolution(overdrive, resolve):
-    """Return (time at 1 mV, time constant) of t = t1mv + tau ln(1 mV / overdrive), least squares."""
-    overdrive = np.asarray(overdrive, dtype=float)
-    resolve = np.asarray(resolve, dtype=float)
-    if len(overdrive) < 2 or np.any(overdrive <= 0) or len(set(overdrive)) < 2:
-        raise ValueError("the resolution fit needs two or more distinct positive overdrives")
-    slope, intercept = np.polyfit(np.log(1e-3 / overdrive), resolve, 1)
-    return float(intercept), float(slope)
+def read_trip(figures, kind, source):
+    """Return the trip point in V of one kind ("one" or "zero") from its coarse part in whole microvolts
+    and its fine part in nanovolts, as the late-decision deck prints them."""
+    coarse = figures[f"trip_{kind}_coarse_uv"]
+    fine = figures[f"trip_{kind}_fine_nv"]
+    if coarse != round(coarse):
+        raise ValueError(f"{source}: trip_{kind}_coarse_uv = {coarse} is not a whole number of microvolts")
+    if not 0 <= fine <= 1000:
+        raise ValueError(f"{source}: trip_{kind}_fine_nv = {fine} lies outside 0 to 1000 nV")
+    return coarse * 1e-6 + fine * 1e-9
+
+
+def read_settle_curve(text, overdrives, source):
+    """Return (ones, zeros), the settling times of q in s at each of the given overdrives, from the
+    'settle_point = <signed overdrive> <time>' lines of a log. A positive overdrive is a one after a zero
+    over its trip point, a negative one a zero after a one under its own; each must appear exactly once."""
+    rows = read_points(text, "settle_point", 2, source)
+    found = {1: {}, -1: {}}
+    for signed, time in rows:
+        places = [k for k, value in enumerate(overdrives) if abs(abs(signed) - value) <= 1e-6 * value]
+        if signed == 0 or len(places) != 1:
+            raise ValueError(f"{source}: settle_point at {signed} V is not one of the expected overdrives")
+        table = found[1 if signed > 0 else -1]
+        if places[0] in table:
+            raise ValueError(f"{source}: settle_point at {signed} V is printed twice")
+        if time <= 0:
+            raise ValueError(f"{source}: settle_point at {signed} V has a settling time of {time} s")
+        table[places[0]] = time
+    for sign, table in found.items():
+        missing = [overdrives[k] * sign for k in range(len(overdrives)) if k not in table]
+        if missing:
+            raise ValueError(f"{source}: no settle_point at {', '.join(f'{value:g}' for value in missing)} V")
+    return ([found[1][k] for k in range(len(overdrives))], [found[-1][k] for k in range(len(overdrives))])
+
+
+def late_band(overdrives, times, opening):
+    """Return the overdrive below which q settles after the window opens, on the model's curve: linear in
+    ln(overdrive) between points and held beyond them. Zero when every point settles before the opening,
+    and the last overdrive when none does."""
+    if times[0] <= opening:
+        return 0.0
+    for k in range(1, len(overdrives)):
+        if times[k] <= opening:
+            x0, x1 = np.log(overdrives[k - 1]), np.log(overdrives[k])
+            fraction = (times[k - 1] - opening) / (times[k - 1] - times[k])
+            return float(np.exp(x0 + fraction * (x1 - x0)))
+    return float(overdrives[-1])
 
 
 # ---- bitstreams

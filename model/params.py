@@ -25,9 +25,11 @@ SCHEMA = {
     "TD": (1, "non_negative"),
     "WINDOW": (1, "positive"),
     "DELTA": (1, "finite"),
-    "OFFSET": (1, "finite"),
-    "RESOLVE_1MV": (1, "non_negative"),
-    "RESOLVE_TAU": (1, "non_negative"),
+    "TRIP_ONE": (1, "finite"),
+    "TRIP_ZERO": (1, "finite"),
+    "SETTLE_OVERDRIVE": (5, "positive"),
+    "SETTLE_ONE": (5, "non_negative"),
+    "SETTLE_ZERO": (5, "non_negative"),
     "RESET_SPAN": (1, "positive"),
     "RESET_V1": (13, "finite"),
     "RESET_V2": (13, "finite"),
@@ -60,7 +62,8 @@ def check_values(name, values):
 
 
 def check_timing(params):
-    """Raise ValueError unless the latch decides within the high half of the period, as the model needs."""
+    """Raise ValueError unless the latch decides within the high half of the period, as the model needs,
+    and the noise corners and the settling curve's overdrives rise."""
     half = params["T_CLK"][0] / 2
     if params["WINDOW"][0] > params["T_CLK"][0]:
         raise ValueError("the DAC window is longer than the clock period")
@@ -68,9 +71,10 @@ def check_timing(params):
     if not 0 <= decide < half:
         raise ValueError(f"the latch clock falls {decide * 1e9:.3g} ns after the rising edge, outside the "
                          "high half of the period that the model steps")
-    corners = params["NOISE_CORNERS"]
-    if any(later <= earlier for earlier, later in zip(corners, corners[1:])):
-        raise ValueError("NOISE_CORNERS do not rise")
+    for name in ("NOISE_CORNERS", "SETTLE_OVERDRIVE"):
+        values = params[name]
+        if any(later <= earlier for earlier, later in zip(values, values[1:])):
+            raise ValueError(f"{name} do not rise")
 
 
 def parse_params(text):

@@ -27,6 +27,7 @@ SKIP = 256
 DC_CLOCKS = 256
 DC_LEVELS = (("minus_half", -0.15), ("zero", 0.0), ("plus_half", 0.15))
 NOISE_CORNERS = [1.0, 10.0, 100.0, 1e3, 1e4, 1e5, 1e6, 1e7]
+SETTLE_OVERDRIVES = (10e-9, 1e-6, 10e-6, 100e-6, 1e-3)
 FIXED_SEED = 1
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(netlist/\S+\.spice)\s*$", re.IGNORECASE)
@@ -147,21 +148,14 @@ class Bench:
 
     def core(self, model):
         text = self.ngspice("bench/model/core_timing.sp")
-        names = ["trip_v", "charge_zero_c", "one_after_one", "td_s", "window_s", "delta_s", "tcq_s", "idac_a"]
+        names = ["charge_one_c", "charge_zero_c", "one_after_one", "td_s", "window_s", "delta_s", "tcq_s", "idac_a"]
         got = measure.read_figures(text, names, "core_timing.sp")
-        points = measure.read_points(text, "one_point", 3, "core_timing.sp")
-        if np.any(points[:, 1] <= 0) or np.any(points[:, 2] <= 0):
-            raise ValueError("core_timing.sp: a one's charge or resolution time is not positive")
-        resolve_1mv, tau = measure.fit_resolution(points[:, 0], points[:, 2])
-        model["Q_ONE"] = [float(np.mean(points[:, 1]))]
+        model["Q_ONE"] = [got["charge_one_c"]]
         model["Q_ZERO"] = [-got["charge_zero_c"]]
         model["ONE_AFTER_ONE"] = [got["one_after_one"]]
         model["TD"] = [got["td_s"]]
         model["WINDOW"] = [got["window_s"]]
         model["DELTA"] = [got["delta_s"]]
-        model["OFFSET"] = [got["trip_v"]]
-        model["RESOLVE_1MV"] = [max(resolve_1mv, 0.0)]
-        model["RESOLVE_TAU"] = [max(tau, 0.0)]
         figure("charge_one_pc", model["Q_ONE"][0] * 1e12)
         figure("charge_zero_pc", model["Q_ZERO"][0] * 1e12)
         figure("one_after_one_pct", got["one_after_one"] * 100)
@@ -172,10 +166,32 @@ class Bench:
         figure("tcq_ns", got["tcq_s"] * 1e9)
         # from the decision to the opening of the window that carries it
         figure("loop_delay_ns", (PERIOD - got["window_s"] - got["delta_s"]) * 1e9)
-        figure("latch_offset_mv", got["trip_v"] * 1e3)
-        figure("latch_resolve_1mv_ns", resolve_1mv * 1e9)
-        figure("latch_tau_ps", tau * 1e12)
+        self.chain(model)
         return got["idac_a"]
+
+    def chain(self, model):
+        """The quantizer chain's trip points and the settling of q, read at q as the late-decision deck
+        reads them."""
+        text = self.ngspice("bench/late_decision.sp")
+        names = ["trip_one_coarse_uv", "trip_one_fine_nv", "trip_zero_coarse_uv", "trip_zero_fine_nv",
+                 "window_open_ns"]
+        got = measure.read_figures(text, names, "late_decision.sp")
+        ones, zeros = measure.read_settle_curve(text, SETTLE_OVERDRIVES, "late_decision.sp")
+        model["TRIP_ONE"] = [measure.read_trip(got, "one", "late_decision.sp")]
+        model["TRIP_ZERO"] = [measure.read_trip(got, "zero", "late_decision.sp")]
+        model["SETTLE_OVERDRIVE"] = list(SETTLE_OVERDRIVES)
+        model["SETTLE_ONE"] = ones
+        model["SETTLE_ZERO"] = zeros
+        figure("trip_one_mv", model["TRIP_ONE"][0] * 1e3, 8)
+        figure("trip_zero_mv", model["TRIP_ZERO"][0] * 1e3, 8)
+        figure("window_open_ns", got["window_open_ns"])
+        for overdrive, one, zero in zip(SETTLE_OVERDRIVES, ones, zeros):
+            name = f"{overdrive * 1e9:.0f}nv" if overdrive < 1e-6 else f"{overdrive * 1e6:.0f}uv"
+            figure(f"settle_one_{name}_ns", one * 1e9)
+            figure(f"settle_zero_{name}_ns", zero * 1e9)
+        # overdrive at which q settles as the window opens, along the model's curve
+        for kind, times in (("one", ones), ("zero", zeros)):
+            figure(f"late_band_{kind}_uv", measure.late_band(SETTLE_OVERDRIVES, times, model["TD"][0]) * 1e6)
 
     def reset_state(self, model):
         text = self.ngspice("bench/model/reset_state.sp")

@@ -120,14 +120,15 @@ class NgspiceReadingTest(unittest.TestCase):
             measure.check_log("mean_zero = 0\n", "deck")
 
     def test_point_lines(self):
-        print("reading the latch's points, and refusing a short one")
-        text = "one_point = 1e-3 1.7E-12 9.9E-10\none_point = 10e-3 1.7E-12 7.1E-10\n"
-        rows = measure.read_points(text, "one_point", 3, "log")
-        self.assertEqual(rows.shape, (2, 3))
+        print("reading point lines, and refusing a short one")
+        text = "settle_point = 1E-08 1.16559E-08\nsettle_point = -1E-06 8.5E-09\n"
+        rows = measure.read_points(text, "settle_point", 2, "log")
+        self.assertEqual(rows.shape, (2, 2))
+        self.assertEqual(rows[1, 0], -1e-6)
         with self.assertRaises(ValueError):
-            measure.read_points("one_point = 1e-3 1.7E-12\n", "one_point", 3, "log")
+            measure.read_points("settle_point = 1E-08\n", "settle_point", 2, "log")
         with self.assertRaises(ValueError):
-            measure.read_points("trip_v = 1e-3\n", "one_point", 3, "log")
+            measure.read_points("trip_one_mv = 3.15\n", "settle_point", 2, "log")
 
     def test_table_shape(self):
         print("reading a wrdata table, and refusing one of the wrong length or with a stray scale")
@@ -259,18 +260,20 @@ class NoiseTest(unittest.TestCase):
             self.assertEqual(data.shape, (2, 2))
 
 
-class LatchTest(unittest.TestCase):
-    def test_resolution_fit(self):
-        print("fitting t = t1mv + tau ln(1 mV/overdrive) to points on that curve")
-        overdrive = np.array([0.1e-3, 1e-3, 10e-3, 50e-3])
-        resolve = 1e-9 + 120e-12 * np.log(1e-3 / overdrive)
-        t1mv, tau = measure.fit_resolution(overdrive, resolve)
-        self.assertAlmostEqual(t1mv, 1e-9, delta=1e-15)
-        self.assertAlmostEqual(tau, 120e-12, delta=1e-15)
-        with self.assertRaises(ValueError):
-            measure.fit_resolution([1e-3], [1e-9])
-        with self.assertRaises(ValueError):
-            measure.fit_resolution([1e-3, -1e-3], [1e-9, 1e-9])
+class LateBandTest(unittest.TestCase):
+    def test_band_between_points(self):
+        print("checking the overdrive at which q settles as the window opens, halfway in ln between points")
+        overdrives = (10e-9, 1e-6, 10e-6, 100e-6, 1e-3)
+        times = (11.7e-9, 8.3e-9, 6.1e-9, 2.4e-9, 1.64e-9)
+        self.assertAlmostEqual(measure.late_band(overdrives, times, 4.25e-9), math.sqrt(1e-5 * 1e-4), delta=1e-12)
+        self.assertAlmostEqual(measure.late_band(overdrives, times, 6.1e-9), 10e-6, delta=1e-15)
+
+    def test_band_at_the_ends(self):
+        print("checking that a curve wholly before the opening gives no band, and one wholly after it the "
+              "largest overdrive")
+        overdrives = (10e-9, 1e-6, 10e-6, 100e-6, 1e-3)
+        self.assertEqual(measure.late_band(overdrives, (1.1e-9,) * 5, 4e-9), 0.0)
+        self.assertEqual(measure.late_band(overdrives, (9e-9, 8e-9, 7e-9, 6e-9, 5e-9), 4e-9), 1e-3)
 
 
 class AssemblyTest(unittest.TestCase):

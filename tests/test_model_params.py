@@ -66,7 +66,7 @@ class ParameterFileTest(unittest.TestCase):
         print("checking that nan and inf fail")
         for word in ("nan", "inf"):
             with self.assertRaisesRegex(ValueError, "not finite"):
-                params.parse_params(replace_line(ideal_text(), "OFFSET", f"OFFSET = {word}"))
+                params.parse_params(replace_line(ideal_text(), "TRIP_ONE", f"TRIP_ONE = {word}"))
 
     def test_bounds_fail(self):
         print("checking that a negative capacitance, a negative noise density and a bad seed fail")

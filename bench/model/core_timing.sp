@@ -1,10 +1,11 @@
-Gyrerail model: DAC charge, window edges and latch against overdrive
-* The extracted core as in the DAC charge bench: integrator 2's output impedance drives the latch, the
-* trip point is found by bisection after a strong zero, and each decision's DAC charge is integrated over
-* the period that follows the pin's falling edge. The model also takes the latch's resolution time at
-* each overdrive, and the charge of a zero after a one.
+Gyrerail model: DAC charge and window edges
+* The extracted core as in the DAC charge bench: integrator 2's output impedance drives the latch. A one
+* after a strong zero at 10 mV and the one after it give the charge of a one, the excess charge of a
+* repeated one and the window's edges, and a zero after a strong one at -10 mV gives the charge of a zero.
+* Both inputs lie beyond the +/-5 mV bounds within which the late-decision bench finds the chain's trip
+* points, so each decision settles before its window.
 
-.param vx=0 vbefore=-50m
+.param vx=10m vbefore=-50m
 
 * supply and clock
 vdd vdd 0 {vdd}
@@ -38,8 +39,11 @@ cwn o2n 0 40f
 xcore o2p o2n clk rst dacp dacn ibias vsw q vdd 0 core
 cq q 0 20f
 
+* Gear and the charge tolerance as a card, because reset drops any option set by the option command. The
+* latch's inner nodes hold a few fC, under the default charge tolerance.
+.option method=gear chgtol=1e-15
+
 .control
-option method=gear
 let fail = 0
 let period = 15.625e-9
 
@@ -48,153 +52,69 @@ let tq2 = 1e-9 + 2.75*period
 let t1 = 1e-9 + 2.5*period
 let t2 = t1 + period
 let t3 = t2 + period
-let trise2 = 1e-9 + 2*period
+let tq3 = tq2 + period
 
-* check the bisection bounds
-set lo = -5e-3
-set hi = 5e-3
-alterparam vx = $lo
-reset
-tran 10p 45n
-let qv = -1
-meas tran qv find v(q) at=$&tq2
+* a one after a zero, then a one after a one
+tran 10p 75n
 let half = v(vdd)[0]/2
-if qv > half
-  echo "error: q is one at the lower bound"
+let idiff = i(vdacp) - i(vdacn)
+let q1v = -1
+let q3v = -1
+let qone = -1
+let qnext = -1
+meas tran q1v find v(q) at=$&tq2
+meas tran q3v find v(q) at=$&tq3
+meas tran qone integ idiff from=$&t1 to=$&t2
+meas tran qnext integ idiff from=$&t2 to=$&t3
+if q1v < half | q3v < half | qone < 0 | qnext < 0
+  echo "error: no one after a zero and a one after a one at 10 mV"
   let fail = 1
 end
-destroy all
-alterparam vx = $hi
-reset
-tran 10p 45n
-let qv = -1
-meas tran qv find v(q) at=$&tq2
-let half = v(vdd)[0]/2
-if qv < half
-  echo "error: q is zero at the upper bound"
+let ratio = (qnext - qone)/qone
+set qonev = "$&qone"
+set oneafterone = "$&ratio"
+
+* window edges, where the steered difference crosses half its value
+let iperiod = -1
+meas tran iperiod avg idiff from=$&t1 to=$&t2
+let steering = abs(idiff)
+let topen = -1
+let tpinfall = -1
+let tqrise = -1
+let tqbfall = -1
+let tclose = -1
+let tlatchnext = -1
+meas tran topen when steering=$&iperiod rise=1 from=$&t1
+meas tran tpinfall when v(clk)=half fall=1 from=$&t1
+meas tran tqrise when v(q)=half rise=1 from=$&t1
+meas tran tqbfall when v(xcore.qb)=half fall=1 from=$&t1
+let tpast = topen + 1e-9
+meas tran tclose when steering=$&iperiod fall=1 from=$&tpast
+let tnextrise = 1e-9 + 3*period
+meas tran tlatchnext when v(xcore.clks)=half rise=1 from=$&tnextrise
+let tflat1 = topen + 1e-9
+let tflat2 = tclose - 1e-9
+let isteer = -1
+meas tran isteer avg idiff from=$&tflat1 to=$&tflat2
+if topen < 0 | tpinfall < 0 | tqrise < 0 | tqbfall < 0 | tclose < 0 | tlatchnext < 0 | isteer < 0 | iperiod < 0
+  echo "error: a window edge or the steered current was not measured"
   let fail = 1
 end
+let tqlast = (tqrise + tqbfall + abs(tqrise - tqbfall))/2
+let td = topen - tpinfall
+let width = tclose - topen
+let delta = tlatchnext - tclose
+let tcq = tqlast - tpinfall
+set tdv = "$&td"
+set widthv = "$&width"
+set deltav = "$&delta"
+set tcqv = "$&tcq"
+set isteerv = "$&isteer"
 destroy all
 
-* bisect for the trip point
-let step = 0
-while step < 12
-  let mid = ($lo + $hi)/2
-  set midv = "$&mid"
-  alterparam vx = $midv
-  reset
-  tran 10p 45n
-  let qv = -1
-  meas tran qv find v(q) at=$&tq2
-  let half = v(vdd)[0]/2
-  if qv < -0.5
-    echo "error: q not measured during bisection"
-    let fail = 1
-  end
-  if qv > half
-    set hi = $midv
-  else
-    set lo = $midv
-  end
-  destroy all
-  let step = step + 1
-end
-let trip = ($lo + $hi)/2
-set tripv = "$&trip"
-echo "trip point found at $tripv V"
-
-* a one after a zero at each overdrive: its charge and the latch's resolution time, from the latch
-* clock's rise to the decision inverter's
-* Only the 10 mV run goes on to the one after a one.
-foreach od 0.1e-3 1e-3 10e-3 50e-3
-  let vin = $tripv + $od
-  set vinv = "$&vin"
-  alterparam vx = $vinv
-  reset
-  if $od = 10e-3
-    tran 10p 75n
-  else
-    tran 10p 57n
-  end
-  let half = v(vdd)[0]/2
-  let idiff = i(vdacp) - i(vdacn)
-  let q1v = -1
-  let qone = -1
-  let tlatch = -1
-  let tdec = -1
-  meas tran q1v find v(q) at=$&tq2
-  meas tran qone integ idiff from=$&t1 to=$&t2
-  meas tran tlatch when v(xcore.clks)=half rise=1 from=$&trise2
-  meas tran tdec when v(xcore.dec)=half rise=1 from=$&trise2
-  if q1v < half
-    echo "error: no one at overdrive $od"
-    let fail = 1
-  end
-  if qone < 0 | tlatch < 0 | tdec < tlatch
-    echo "error: charge or resolution not measured at overdrive $od"
-    let fail = 1
-  end
-  let resolve = tdec - tlatch
-  echo "one_point = $od $&qone $&resolve"
-
-* at 10 mV also the one after a one, and the window's edges read in the DAC current where the steered
-* difference crosses half its value
-  if $od = 10e-3
-    let tq3 = tq2 + period
-    let q3v = -1
-    let qnext = -1
-    meas tran q3v find v(q) at=$&tq3
-    meas tran qnext integ idiff from=$&t2 to=$&t3
-    if q3v < half | qnext < 0
-      echo "error: no second one at overdrive $od"
-      let fail = 1
-    end
-    let ratio = (qnext - qone)/qone
-    set oneafterone = "$&ratio"
-    let iperiod = -1
-    meas tran iperiod avg idiff from=$&t1 to=$&t2
-    let steering = abs(idiff)
-    let topen = -1
-    let tpinfall = -1
-    let tqrise = -1
-    let tqbfall = -1
-    let tclose = -1
-    let tlatchnext = -1
-    meas tran topen when steering=$&iperiod rise=1 from=$&t1
-    meas tran tpinfall when v(clk)=half fall=1 from=$&t1
-    meas tran tqrise when v(q)=half rise=1 from=$&t1
-    meas tran tqbfall when v(xcore.qb)=half fall=1 from=$&t1
-    let tpast = topen + 1e-9
-    meas tran tclose when steering=$&iperiod fall=1 from=$&tpast
-    let tnextrise = 1e-9 + 3*period
-    meas tran tlatchnext when v(xcore.clks)=half rise=1 from=$&tnextrise
-    let tflat1 = topen + 1e-9
-    let tflat2 = tclose - 1e-9
-    let isteer = -1
-    meas tran isteer avg idiff from=$&tflat1 to=$&tflat2
-    if topen < 0 | tpinfall < 0 | tqrise < 0 | tqbfall < 0 | tclose < 0 | tlatchnext < 0 | isteer < 0 | iperiod < 0
-      echo "error: a window edge or the steered current was not measured"
-      let fail = 1
-    end
-    let tqlast = (tqrise + tqbfall + abs(tqrise - tqbfall))/2
-    let td = topen - tpinfall
-    let width = tclose - topen
-    let delta = tlatchnext - tclose
-    let tcq = tqlast - tpinfall
-    set tdv = "$&td"
-    set widthv = "$&width"
-    set deltav = "$&delta"
-    set tcqv = "$&tcq"
-    set isteerv = "$&isteer"
-  end
-  destroy all
-end
-
-* a zero after a one at 10 mV
+* a zero after a one at -10 mV
 alterparam vbefore = 50e-3
-let vin = $tripv - 10e-3
-set vinv = "$&vin"
-alterparam vx = $vinv
+alterparam vx = -10e-3
 reset
 tran 10p 57n
 let half = v(vdd)[0]/2
@@ -212,7 +132,7 @@ destroy all
 
 * report, in SI units
 if fail = 0
-  echo "trip_v = $tripv"
+  echo "charge_one_c = $qonev"
   echo "charge_zero_c = $qzerov"
   echo "one_after_one = $oneafterone"
   echo "td_s = $tdv"

@@ -181,3 +181,49 @@ The noise row was worked at ss_cold's process at 125 C, its worst corner. Each a
 **Decimator adders.** With the flow's default synthesis, ABC turned the 19-bit adders into ripple chains and the slow corner's setup slack was 3.05 ns (`decimator_flow`). SYNTH_ARGS = -noabc keeps the parallel-prefix adders, and the slack is 5.42 ns.
 
 **Noise spectra for the datasheet.** The first `noise` deck that wrote its steered spectrum switched to that plot before it had computed its figures, so ngspice could not find the integrated totals and the run gave no value (`noise`, tt at 125 C). The deck now writes the steered spectrum after its figures are printed.
+
+## Late decisions in the model
+
+At ss_cold the quantizer chain can still be moving at q when the DAC window opens, and a noiseless transistor tone there (loop with the extracted core, -6 dBFS at 140.6 kHz, 4,096 clocks after 64 reset and 64 settling clocks) reads 37.4 dB of SQNR. The model used to return a clean bit for every decision that reached q, so it read 69.3 dB at that corner. It now takes the chain's behaviour at q from the late-decision deck, which it runs inside the `model` bench on the extracted core at the bench's corner.
+
+| Parameter | Meaning | Source in the deck |
+|---|---|---|
+| `TRIP_ONE` | Trip point at o2 for a one after a zero, read at q | `trip_one_coarse_uv`, `trip_one_fine_nv` |
+| `TRIP_ZERO` | Trip point at o2 for a zero after a one, read at q | `trip_zero_coarse_uv`, `trip_zero_fine_nv` |
+| `SETTLE_OVERDRIVE` | 10 nV, 1 uV, 10 uV, 100 uV and 1 mV past the trip point | the `settle_point` lines |
+| `SETTLE_ONE`, `SETTLE_ZERO` | Time from the falling clock edge until q and qb settle within 10% of their rails, for each change of bit | the `settle_point` lines |
+
+When the bit changes and q settles after the window opens, the window carries the previous bit's current until q settles and the new bit's current after that. The settling time is read on the curve linearly in ln(overdrive) and held beyond its end points. Because the trip points are read at q, they already hold the decisions that resolve too late for the flip-flop's master, so they replace the latch offset and its resolution fit (`OFFSET`, `RESOLVE_1MV`, `RESOLVE_TAU`). The defaults are still the ideal loop.
+
+**Choice of deck.** `bench/late_decision.sp` takes 862 s of CPU at ss_cold, 1,084 s at tt and 1,097 s at ff_hot inside the `model` bench. Most of that goes into its two bisections to 1 nV, which a shorter ladder in `bench/model/core_timing.sp` would also need, so a ladder of its own would have saved at most about a quarter. It would also have given the model a second trip point beside the one that the core's row reads. The model bench therefore runs the deck itself, and `core_timing.sp` keeps only a one after a zero and a one after a one at +10 mV and a zero after a one at -10 mV, outside the deck's ±5 mV bounds. `core_timing.sp` fell from 337 s to 54 s of CPU at ss_cold, and the `model` bench takes 974 to 1,230 s of CPU at the three corners, against 363 to 393 s before.
+
+**Options dropped by reset.** `core_timing.sp` set Gear with the `option` command in its control section, and `reset` dropped it, so every transient ran with the trapezoidal rule and the default chgtol. Gear and chgtol = 1e-15 are now a `.option` card. With only that change, the latch offset moved by 5 uV at each corner (3.1726 to 3.1775 mV at ss_cold, 0.4578 to 0.4627 mV at tt, -0.8826 to -0.8777 mV at ff_hot), the resolution fit by under 0.5%, and the charges, the excess charge of a repeated one and the window edges by under 0.3%. The model's SNDR and SQNR moved by up to 1.1 dB (table below), which is the sensitivity of one record to small parameter changes and not a change of the loop.
+
+### Model figures before and after
+
+Each figure comes from `signoff sim signoff/gyrerail.toml model --corner CORNER --samples 0 --out build/model_CORNER` on the model with parameters from the bench's own block runs on the extracted core. SNDR is with the model's noise on, SQNR with it off, on the bench's record of 65,536 clocks at bin 105.
+
+| Model | tt SNDR / SQNR (dB) | ss_cold SNDR / SQNR (dB) | ff_hot SNDR / SQNR (dB) |
+|---|---|---|---|
+| Clean bits, as before | 68.35 / 70.49 | 67.91 / 69.29 | 67.37 / 68.27 |
+| Clean bits, options as a card | 68.36 / 69.42 | 67.96 / 69.84 | 66.88 / 69.11 |
+| Late decisions | 67.74 / 69.52 | 47.48 / 44.23 | 66.90 / 68.87 |
+
+At tt and ff_hot q settles 1.08 and 0.86 ns after the falling edge for a one and 1.33 and 0.99 ns for a zero, before the window opens (2.60 and 2.01 ns), so no decision is late there. The change at those corners comes from the two trip points in place of one offset (0.464 and 0.191 mV at tt against 0.458 mV). Rebuilt by hand from the tt run's `gyrerail_corner.sv` with the old single offset in place of the two trip points, the model reads 68.40 dB of SNDR, and with their midpoint 67.73 dB. At ss_cold the deck reads trip points of 3.1528 and 2.6668 mV, and q settles 11.66, 8.30, 6.14, 2.39 and 1.64 ns after the falling edge for a one at the five overdrives and 12.91, 8.52, 5.95, 2.48 and 2.15 ns for a zero, with the window opening at 3.99 ns. On the model's curve q settles after the window opens below about 37 uV of overdrive.
+
+### Model against the transistors at ss_cold
+
+The model does not fall as far as the transistors. On the transistor tone's own record (tone at bin 9 of 4,096 clocks, 64 reset and 64 settling clocks), the noiseless model built by the ss_cold run reads 45.3 dB against 37.4 dB. About 10 of its 4,161 decisions on that record are late, with 8 to 29 uV of overdrive, and each moves between 5% and 29% of its window to the wrong sign. Taken as white error spread over the band, these give 44.2 dB, so the late windows account for the whole fall of the model.
+
+The gap was traced to the size of the late charge, with the direction and the curve's points checked as follows.
+
+- A probe deck, run by hand on the assembled late-decision deck of the ss_cold model run with signoff's `.spiceinit`, offset the input from the deck's own trip points and integrated the DAC charge of the window under test. Every late decision steers the old bit's charge first, in both directions, as the model does.
+- Near the window opening the curve agrees with the transistors. At 30 uV past the trip point a one carries 1.45 pC against 1.47 pC in the model, and a zero -1.59 pC against -1.49 pC.
+- From 1 to 10 uV the transistors move more charge to the wrong sign than the model does. A one after a zero carries -0.41 pC at 1 uV and 0.49 pC at 10 uV against -0.10 and 0.76 pC in the model, and a zero after a one 0.49 and -0.57 pC against 0.20 and -0.83 pC (a clean one is 1.614 pC, a clean zero -1.606 pC). The DAC current changes about 0.7 ns after q and qb are within 10% of their rails, which is the delay through the DAC gate and the switch drivers that the deck's settling time leaves out.
+- A decision within 10 nV of a trip point that does not change the bit still pulls q part-way (a one after a one carries 1.25 pC, a zero after a zero -1.55 pC). These inputs are too rare in the loop to matter.
+- Rebuilt by hand from the ss_cold run's `gyrerail_corner.sv` with 0.7 ns added to every point of the curve, the noiseless model reads 40.4 dB on the bench's record and 37.2 dB on the transistor's record.
+- One record of 4,096 clocks holds only about ten late decisions, and the error power is dominated by the few that land within a microvolt of the trip point. Over 64 records of 4,096 clocks cut from one run of 262,144 clocks of the same tone, the noiseless ss_cold model reads 38.5 to 62.3 dB (median 45.7 dB), so the transistor's single record cannot fix the gap to better than a few dB.
+
+The model takes the deck's settling time as the moment the window switches, and it is therefore optimistic at ss_cold by roughly 4 dB on the bench's record. Measuring the DAC current's own crossing in the late-decision deck, in place of q's settling, would close most of that gap.
+
+**Trip point outside the sign-off environment.** Run by hand without the `.spiceinit` that signoff writes (`ngbehavior=hsa` and the others), the same late-decision deck finds the ss_cold trip point for a one at 3.102 mV in place of 3.153 mV. Probe runs of the core must use signoff's `.spiceinit`, or their trip points will not match the model's.
