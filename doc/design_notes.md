@@ -211,6 +211,8 @@ Each figure comes from `signoff sim signoff/gyrerail.toml model --corner CORNER 
 
 At tt and ff_hot q settles 1.08 and 0.86 ns after the falling edge for a one and 1.33 and 0.99 ns for a zero, before the window opens (2.60 and 2.01 ns), so no decision is late there. The change at those corners comes from the two trip points in place of one offset (0.464 and 0.191 mV at tt against 0.458 mV). Rebuilt by hand from the tt run's `gyrerail_corner.sv` with the old single offset in place of the two trip points, the model reads 68.40 dB of SNDR, and with their midpoint 67.73 dB. At ss_cold the deck reads trip points of 3.1528 and 2.6668 mV, and q settles 11.66, 8.30, 6.14, 2.39 and 1.64 ns after the falling edge for a one at the five overdrives and 12.91, 8.52, 5.95, 2.48 and 2.15 ns for a zero, with the window opening at 3.99 ns. On the model's curve q settles after the window opens below about 37 uV of overdrive.
 
+The `model_agreement` bench, which runs the same block simulations and then the model's and the transistor loop's 256-clock DC tests (`signoff sim signoff/gyrerail.toml model_agreement --corner tt --samples 0 --out build/agree_tt`, and `ss_cold`), reads 0.78% FS at both corners with the late decisions in the model, one bit of 256 at one input. It took 2,756 s of CPU at tt and 2,635 s at ss_cold, of which the transistor loop took 1,602 and 1,399 s.
+
 ### Model against the transistors at ss_cold
 
 The model does not fall as far as the transistors. On the transistor tone's own record (tone at bin 9 of 4,096 clocks, 64 reset and 64 settling clocks), the noiseless model built by the ss_cold run reads 45.3 dB against 37.4 dB. About 10 of its 4,161 decisions on that record are late, with 8 to 29 uV of overdrive, and each moves between 5% and 29% of its window to the wrong sign. Taken as white error spread over the band, these give 44.2 dB, so the late windows account for the whole fall of the model.
