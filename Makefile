@@ -49,12 +49,12 @@ test: unit signoff
 SIDE_CONFIGS := \
 	signoff/core.toml
 
-# Each side configuration takes three eighths of the cores, at most one for each of its three corners and at
-# least one, because the core's late-decision runs are nearly as long as a loop run. The modulator takes the
-# rest, and at least one job.
+# The modulator takes every core, and each side configuration a quarter of them besides, at least one. The
+# core's runs (about 5,000 s of CPU) end long before the modulator's (about 30,000 s), so the host carries a
+# quarter more runs than cores only while they last, and no core stands idle once they have ended.
 CORES := $(shell nproc 2>/dev/null || echo 1)
-SIDE_JOBS := $(shell jobs=$$(( $(CORES) * 3 / 8 )); jobs=$$(( jobs < 3 ? jobs : 3 )); echo $$(( jobs > 1 ? jobs : 1 )))
-MODULATOR_JOBS := $(shell jobs=$$(( $(CORES) - $(SIDE_JOBS) * $(words $(SIDE_CONFIGS)) )); echo $$(( jobs > 1 ? jobs : 1 )))
+SIDE_JOBS := $(shell jobs=$$(( $(CORES) / 4 )); echo $$(( jobs > 1 ? jobs : 1 )))
+MODULATOR_JOBS := $(CORES)
 
 # sign off the side configurations and the modulator at once, so that no short run waits on a long one;
 # print each side report after the modulator's, and fail if any run fails

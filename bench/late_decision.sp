@@ -41,10 +41,13 @@ cwn o2n 0 40f
 xcore o2p o2n clk rst dacp dacn ibias vsw q vdd 0 core
 cq q 0 20f
 
-* The decision is integrated by Gear with a 10 ps step at the default truncation tolerance. A looser step
-* makes the latch look faster than it is and flattens its curve at small inputs. The options are a card,
-* because reset drops any set by the option command.
+* The decision is integrated by Gear with a 10 ps step at the default truncation tolerance. A much looser
+* step makes the latch look faster than it is and flattens its curve at small inputs. The options are a
+* card, because reset drops any set by the option command. The model bench runs this deck at a 20 ps step
+* (tstep), which moves the trip points by 3 to 4 uV and the margins by under 10 ps (see the design notes).
 .option method=gear chgtol=1e-15
+.param tstep=10p
+.csparam tstep={tstep}
 
 .save v(q) v(xcore.qb) v(xcore.clkd) v(clk) v(vdd) i(vdacp) i(vdacn)
 
@@ -78,7 +81,7 @@ foreach sign 1 -1
   foreach bound -5000 5000
     alterparam coarse_uv = $bound
     reset
-    tran 10p $&tstop 0 10p
+    tran $&tstep $&tstop 0 $&tstep
     let half = v(vdd)[0]/2
     let qv = -1
     meas tran qv find v(q) at=$&tsettled
@@ -136,7 +139,7 @@ foreach sign 1 -1
     let mid = floor((lo + hi)/2)
     alterparam coarse_uv = $&mid
     reset
-    tran 10p $&tstop 0 10p
+    tran $&tstep $&tstop 0 $&tstep
     let half = v(vdd)[0]/2
     let qv = -1
     meas tran qv find v(q) at=$&tsettled
@@ -161,7 +164,7 @@ foreach sign 1 -1
     let mid = floor((flo + fhi)/2)
     alterparam fine_nv = $&mid
     reset
-    tran 10p $&tstop 0 10p
+    tran $&tstep $&tstop 0 $&tstep
     let half = v(vdd)[0]/2
     let qv = -1
     meas tran qv find v(q) at=$&tsettled
@@ -200,7 +203,7 @@ foreach sign 1 -1
   let other = trip_fine - $sign*10
   alterparam fine_nv = $&other
   reset
-  tran 10p $&tstop 0 10p
+  tran $&tstep $&tstop 0 $&tstep
   let half = v(vdd)[0]/2
   let qv = -1
   meas tran qv find v(q) at=$&tsettled
@@ -228,7 +231,7 @@ foreach sign 1 -1
 * q that settles before the window's half step may still move the charge once clkd has reached the window
 * logic. Overdrives from 1 uV go on the coarse value, so that both values stay short.
   set first = 1
-  foreach od 10e-9 1e-6 10e-6 1e-3
+  foreach od 10e-9 1e-6 10e-6 100e-6 1e-3
     if $od < 1e-6
       let point_coarse = coarse
       let point_fine = trip_fine + $sign*$od*1e9
@@ -239,7 +242,7 @@ foreach sign 1 -1
     alterparam coarse_uv = $&point_coarse
     alterparam fine_nv = $&point_fine
     reset
-    tran 10p $&tstop 0 10p
+    tran $&tstep $&tstop 0 $&tstep
     let half = v(vdd)[0]/2
     let high = 0.9*v(vdd)[0]
     let low = 0.1*v(vdd)[0]

@@ -31,11 +31,13 @@ xdut inp inn clk rst vref q vdd 0 gyrerail
 cq q 0 20f
 
 * Gear integration keeps the DAC charge exact at 0.5 ns steps, where the trapezoidal rule rings.
-* A looser truncation tolerance and the KLU solver keep the run within its CPU budget, the first at
-* about 0.5% of charge. The charge tolerance is cut to 1 fC, because the latch's nodes hold only a few fC:
-* at the default 10 fC their steps went unchecked and the latch decided wrongly on inputs of up to 60 mV.
-* KLU is used in transients only, because it breaks .noise.
-.option method=gear trtol=12 chgtol=1e-15 klu
+* A looser truncation tolerance and the KLU solver keep the run within its CPU budget. At trtol = 20 the
+* loop takes a quarter fewer Newton iterations than at 12, and its DAC charge of a one and a zero stays
+* within 0.1% of full scale of a run at a 50 ps step and the default trtol (see the design notes); at 40
+* the latch decided against inputs of over 2 mV. The charge tolerance is cut to 1 fC, because the latch's
+* nodes hold only a few fC: at the default 10 fC their steps went unchecked and the latch decided wrongly
+* on inputs of up to 60 mV. KLU is used in transients only, because it breaks .noise.
+.option method=gear trtol=20 chgtol=1e-15 klu
 
 .save v(q) v(xdut.vsw) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.vcm) i(vdd)
 .save @m.xdut.xint1.xmloadp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xint1.xmloadp.msky130_fd_pr__pfet_01v8[vdsat]

@@ -28,6 +28,8 @@ DC_CLOCKS = 256
 DC_LEVELS = (("minus_half", -0.15), ("zero", 0.0), ("plus_half", 0.15))
 NOISE_CORNERS = [1.0, 10.0, 100.0, 1e3, 1e4, 1e5, 1e6, 1e7]
 SETTLE_OVERDRIVES = (10e-9, 1e-6, 10e-6, 100e-6, 1e-3)
+# maximum step of the late-decision deck in the model benches
+LATE_STEP = "20p"
 FIXED_SEED = 1
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(netlist/\S+\.spice)\s*$", re.IGNORECASE)
@@ -58,12 +60,19 @@ class Bench:
     def path(self, name):
         return os.path.join(self.folder, name)
 
-    def assemble(self, deck, name):
+    def assemble(self, deck, name, params=None):
         """Write a deck as signoff runs it: its title, the corner's header, the netlist, then its body. Its
         own includes of netlist/ are dropped where the netlist holds those cells, the drawn core's
-        extraction among them, and copied in where it does not, as for the top level."""
+        extraction among them, and copied in where it does not, as for the top level. params gives new
+        values for lines '.param NAME=VALUE' of the deck, each of which must be there once."""
         with open(os.path.join(ROOT, deck), encoding="utf-8") as handle:
             lines = handle.read().splitlines()
+        for param, value in (params or {}).items():
+            pattern = re.compile(r"^\.param " + re.escape(param) + r"=\S+$")
+            found = [index for index, line in enumerate(lines) if pattern.match(line)]
+            if len(found) != 1:
+                raise ValueError(f"{deck} has {len(found)} lines '.param {param}=...', not one")
+            lines[found[0]] = f".param {param}={value}"
         body = []
         for line in lines[1:]:
             match = INCLUDE.match(line)
@@ -83,11 +92,11 @@ class Bench:
         with open(self.path(name), "w", encoding="utf-8") as handle:
             handle.write("\n".join([lines[0], self.header, self.netlist] + body) + "\n")
 
-    def ngspice(self, deck):
+    def ngspice(self, deck, params=None):
         """Run one deck from bench/ with ngspice in the run folder, and return its log."""
         name = os.path.basename(deck)
         stem = os.path.splitext(name)[0]
-        self.assemble(deck, name)
+        self.assemble(deck, name, params)
         say(f"running ngspice on {name}")
         start = cpu_seconds()
         with open(self.path(stem + ".log"), "w", encoding="utf-8") as log:
@@ -172,7 +181,9 @@ class Bench:
     def chain(self, model):
         """The quantizer chain's trip points and the settling of q, read at q as the late-decision deck
         reads them."""
-        text = self.ngspice("bench/late_decision.sp")
+        # A 20 ps step, against the core row's 10 ps, moves the trip points by a few microvolts and the
+        # settling by under 10 ps, and takes about 40% less CPU in each of the model's benches.
+        text = self.ngspice("bench/late_decision.sp", {"tstep": LATE_STEP})
         names = ["trip_one_coarse_uv", "trip_one_fine_nv", "trip_zero_coarse_uv", "trip_zero_fine_nv",
                  "window_open_ns"]
         got = measure.read_figures(text, names, "late_decision.sp")

@@ -276,36 +276,59 @@ class LateBandTest(unittest.TestCase):
         self.assertEqual(measure.late_band(overdrives, (9e-9, 8e-9, 7e-9, 6e-9, 5e-9), 4e-9), 1e-3)
 
 
+def bench_in(folder, header_text, cells):
+    """A model bench whose signoff environment points at a header and a netlist of empty cells in folder.
+    The environment is restored before it returns."""
+    header = os.path.join(folder, "header.spice")
+    netlist = os.path.join(folder, "cells.spice")
+    with open(header, "w") as handle:
+        handle.write(header_text)
+    with open(netlist, "w") as handle:
+        for cell in cells:
+            handle.write(f".subckt {cell} a b\n.ends {cell}\n")
+    saved = {key: os.environ.get(key) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")}
+    os.environ.update(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=folder)
+    try:
+        return run_model.Bench()
+    finally:
+        for key, value in saved.items():
+            if value is None:
+                os.environ.pop(key, None)
+            else:
+                os.environ[key] = value
+
+
+def read(folder, name):
+    with open(os.path.join(folder, name)) as handle:
+        return handle.read()
+
+
 class AssemblyTest(unittest.TestCase):
     def test_includes_of_netlist_cells_are_dropped(self):
         print("assembling a deck: the netlist's cells replace its includes, the top level is copied in")
         with tempfile.TemporaryDirectory() as folder:
-            header = os.path.join(folder, "header.spice")
-            netlist = os.path.join(folder, "cells.spice")
-            with open(header, "w") as handle:
-                handle.write("* header\n.param vdd=1.8\n")
-            with open(netlist, "w") as handle:
-                for cell in ("core", "bias", "gm_input", "integrator1", "integrator2"):
-                    handle.write(f".subckt {cell} a b\n.ends {cell}\n")
-            saved = {key: os.environ.get(key) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")}
-            os.environ.update(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=folder)
-            try:
-                bench = run_model.Bench()
-                bench.assemble("bench/loop_dc.sp", "loop.sp")
-            finally:
-                for key, value in saved.items():
-                    if value is None:
-                        os.environ.pop(key, None)
-                    else:
-                        os.environ[key] = value
-            with open(os.path.join(folder, "loop.sp")) as handle:
-                text = handle.read()
+            bench = bench_in(folder, "* header\n.param vdd=1.8\n",
+                             ("core", "bias", "gm_input", "integrator1", "integrator2"))
+            bench.assemble("bench/loop_dc.sp", "loop.sp")
+            text = read(folder, "loop.sp")
         self.assertTrue(text.startswith("Gyrerail loop DC transfer"))
         self.assertNotIn(".include", text)
         self.assertEqual(text.count(".subckt core"), 1)
         self.assertEqual(text.count(".subckt gyrerail"), 1)
         self.assertLess(text.index("* header"), text.index(".subckt core"))
         self.assertLess(text.index(".subckt gyrerail"), text.index("xdut inp inn"))
+
+    def test_parameter_lines_are_replaced(self):
+        print("assembling the late-decision deck at the model's step, and refusing a parameter it lacks")
+        with tempfile.TemporaryDirectory() as folder:
+            bench = bench_in(folder, "* header\n", ("core", "bias"))
+            bench.assemble("bench/late_decision.sp", "late.sp", {"tstep": run_model.LATE_STEP})
+            with self.assertRaises(ValueError):
+                bench.assemble("bench/late_decision.sp", "other.sp", {"no_such_param": "1"})
+            text = read(folder, "late.sp")
+        self.assertIn(f".param tstep={run_model.LATE_STEP}\n", text)
+        self.assertNotIn(".param tstep=10p", text)
+        self.assertIn("tran $&tstep $&tstop 0 $&tstep", text)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 
 Gyrerail is a second-order continuous-time delta-sigma modulator on SKY130 for on-die rail and current-sense telemetry. It converts a ±0.3 V differential input at 0.9 V common mode, driven from a 1 kΩ differential source, into a one-bit stream at 64 MHz, for 64 dB SNDR over 500 kHz from 1.62 V to 1.98 V and from -40 C to 125 C, in at most 2.0 mW.
 
-Its feedback path is insensitive to latch metastability. A StrongARM latch decides, a master-slave flip-flop retimes the decision, and a return-to-zero current-steering DAC is gated to the second half of each clock period, after the flip-flop has settled. The charge of each DAC pulse therefore does not depend on how long the latch took to resolve, as long as the flip-flop settles before the window opens (see the open item on the slow corner below).
+Its feedback path is insensitive to latch metastability. A StrongARM latch decides, a master-slave flip-flop retimes the decision, and a return-to-zero current-steering DAC is gated to the second half of each clock period, after the flip-flop has settled. The charge of each DAC pulse therefore does not depend on how long the latch took to resolve, as long as the flip-flop settles before the window opens. The chain is built so that it does at every corner: the latch's cross-coupled pairs and the inverters after it are LVT devices, and the flip-flop is made of clocked inverters, so that even a decision 10 nV from the chain's own trip point is within 10% of its rail at `q` more than 0.3 ns before the window opens (`core_late_decision`).
 
 This release is the whole product. The loop is at transistor level, and the core (clock buffers and delay line, latch, flip-flop, DAC gate, DAC with its reference and filter, and the switch-rail decoupling) is drawn by one klayout.db script and simulated from its extraction in every bench that instantiates it. A real-number SystemVerilog model of the loop takes its parameters from block runs at each corner, a sinc3 decimate-by-64 filter on sky130_fd_sc_hd turns the bitstream into 19-bit words at 1 MHz, and `doc/datasheet.md` describes the IP for integration.
 
@@ -108,7 +108,7 @@ and you run the project's own tests followed by the whole sign-off with
 
     make test
 
-`make test` draws the core (`make layout`, into `build/layout/core.gds`), then runs `signoff run signoff/core.toml` (the drawn core alone) beside `signoff run signoff/gyrerail.toml` (the modulator, with the core's extraction), and fails if either fails. `make bench BENCH=noise CORNER=ss_cold` runs one bench at one corner while you design; a bench that instantiates the core needs `make layout` first. `make crossings` runs each block's shortest bench at the corner crossings, outside CI, and writes `doc/crossings.md`. `make spectrum` runs the transistor loop with the extracted core for 8,192 clocks of a -6 dBFS tone at tt, outside CI, and the noiseless model of the last sign-off run on the same record. `make plots` makes the datasheet's plots from the last sign-off runs. CI runs `.ci/run`, which installs what it needs, runs `make test`, and prints `signoff/pending`, each loop run's process CPU per clock, and its own wall time and total CPU.
+`make test` draws the core (`make layout`, into `build/layout/core.gds`), then runs `signoff run signoff/core.toml` (the drawn core alone) beside `signoff run signoff/gyrerail.toml` (the modulator, with the core's extraction), and fails if either fails. `make bench BENCH=noise CORNER=ss_cold` runs one bench at one corner while you design; a bench that instantiates the core needs `make layout` first. `make crossings` runs each block's shortest bench at the corner crossings, outside CI, and writes `doc/crossings.md`. `make spectrum CORNER=ss_cold` runs the transistor loop with the extracted core for four records of 4,096 counted clocks of a -6 dBFS tone at four tone bins at one corner (tt by default), outside CI, and the noiseless model of the last sign-off run's `model` bench at that corner on the same records. `make plots` makes the datasheet's plots from the last sign-off runs. CI runs `.ci/run`, which installs what it needs, runs `make test`, and prints `signoff/pending`, each loop run's process CPU per clock, and its own wall time and total CPU.
 
 ## Ports
 
@@ -125,7 +125,7 @@ The ideal bitstream mean at a DC input Vin is Vin/0.3 V, where a one counts +1 a
 
 ## Model and decimator
 
-`gyrerail_model` in `model/gyrerail.sv` has the modulator's ports as `clk`, `rst`, `vin` (a `real`, the differential input in volts) and `q`. Its parameter defaults are an ideal loop with no noise. The `model` bench writes a wrapper, `gyrerail_corner`, with every parameter taken from its block runs at the corner, into its run folder, and `model_params.txt` beside it lists the same values. `sinc3_decimate64` in `rtl/` takes `clk`, `rst` and `q` and gives `data[18:0]` with a `valid` strobe every 64 clocks. The datasheet describes both.
+`gyrerail_model` in `model/gyrerail.sv` has the modulator's ports as `clk`, `rst`, `vin` (a `real`, the differential input in volts) and `q`. Its parameter defaults are an ideal loop with no noise. The `model` and `model_agreement` benches each write a wrapper, `gyrerail_corner`, with every parameter taken from their block runs at the corner, into their run folder, and `model_params.txt` beside it lists the same values. `model` then runs the model's tone and `model_agreement` the model's DC test beside the transistor loop's. `sinc3_decimate64` in `rtl/` takes `clk`, `rst` and `q` and gives `data[18:0]` with a `valid` strobe every 64 clocks. The datasheet describes both.
 
 ## Files
 
@@ -133,7 +133,7 @@ The ideal bitstream mean at a DC input Vin is Vin/0.3 V, where a one counts +1 a
 |---|---|
 | `netlist/` | One block a file: `gm_input`, `integrator1`, `integrator2`, `bias`, `strongarm`, `msff`, `dac_gate`, `dac`, the `core` and the top `gyrerail` |
 | `layout/core.py` | The klayout.db script that draws the core |
-| `model/` | The real-number model (`gyrerail.sv`), its Verilator driver and `run_model.py`, the `model` bench |
+| `model/` | The real-number model (`gyrerail.sv`), its Verilator driver and `run_model.py`, the `model` and `model_agreement` benches |
 | `rtl/` | The sinc3 decimator, `sinc3_decimate64.sv` |
 | `flow/` | The decimator's OpenROAD flow script, configuration and constraints |
 | `bench/` | ngspice decks, one for each row and review check, the model's block decks in `bench/model/`, and the decimator's testbenches in `bench/decimator/` |

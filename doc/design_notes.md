@@ -257,7 +257,7 @@ The figures in this section come from `late_decision` on the extracted core (`si
 
 **Tolerances of `late_decision`.** With reltol and vntol cut tenfold (`signoff sim signoff/core.toml late_decision --corner ss_cold -D tolerances="reltol=1e-4 vntol=1e-7"`) the trip points moved by 1.5 uV (0.9553 and 0.6822 mV) and the margins by less than 1 ps (1.8039 and 1.6848 ns against 1.8042 and 1.6849 ns), so the figure measures the chain and not the solver; the printed trip point is good to a few microvolts, not to its 1 nV bracket.
 
-**Bench time of `dac_charge` and `late_decision`.** About 60 transients of 40 ns at a 10 ps step take 1,050 to 1,080 s of CPU a corner on a host running seven simulations (`cpu_s` of the runs above). The decision under test comes in the second period, after a strong decision made while rst is still high, rather than in the third, and the settling points are four a direction. Under load the first version passed signoff's 30-minute time-out, so the bench has an hour. `dac_charge` did the same: its decision under test now follows the strong one in the first period, with rst falling at the first falling clock edge so that the first window is whole, and it bisects to 2.4 uV in 12 steps, which is ample for its 0.1 mV lowest overdrive. It takes 330 s of CPU a corner against 568 s before, and reads the same charge of a one to 0.02%.
+**Bench time of `dac_charge` and `late_decision`.** About 60 transients of 40 ns at a 10 ps step take 1,050 to 1,080 s of CPU a corner on a host running seven simulations (`cpu_s` of the runs above). The decision under test comes in the second period, after a strong decision made while rst is still high, rather than in the third, and the settling points were four a direction; the model reads five, so the deck has five again (10 nV, 1 uV, 10 uV, 100 uV and 1 mV). Under load the first version passed signoff's 30-minute time-out, so the bench has an hour. `dac_charge` did the same: its decision under test now follows the strong one in the first period, with rst falling at the first falling clock edge so that the first window is whole, and it bisects to 2.4 uV in 12 steps, which is ample for its 0.1 mV lowest overdrive. It takes 330 s of CPU a corner against 568 s before, and reads the same charge of a one to 0.02%.
 
 ## Late decisions in the model
 
@@ -290,6 +290,8 @@ At tt and ff_hot q settles 1.08 and 0.86 ns after the falling edge for a one and
 
 The `model_agreement` bench, which runs the same block simulations and then the model's and the transistor loop's 256-clock DC tests (`signoff sim signoff/gyrerail.toml model_agreement --corner tt --samples 0 --out build/agree_tt`, and `ss_cold`), reads 0.78% FS at both corners with the late decisions in the model, one bit of 256 at one input. It took 2,756 s of CPU at tt and 2,635 s at ss_cold, of which the transistor loop took 1,602 and 1,399 s.
 
+On the chain that now settles every decision before the window, the `model` bench at ss_cold (`signoff sim signoff/gyrerail.toml model --corner ss_cold --samples 0 --out build/model_ss_cold`, extracted core, the late-decision deck at a 20 ps step) reads 67.94 dB of SNDR and 68.95 dB of SQNR, against 47.48 and 44.23 dB with late decisions on the chain before it. q settles 2.25 ns after the falling edge for a one and 2.37 ns for a zero at 10 nV past the trip points (0.9601 and 0.6863 mV), and the window opens at 4.06 ns, so the model's late band is empty at both. The bench took 775 s of CPU, 613 s of it in the late-decision deck.
+
 ### Model against the transistors at ss_cold
 
 The model does not fall as far as the transistors. On the transistor tone's own record (tone at bin 9 of 4,096 clocks, 64 reset and 64 settling clocks), the noiseless model built by the ss_cold run reads 45.3 dB against 37.4 dB. About 10 of its 4,161 decisions on that record are late, with 8 to 29 uV of overdrive, and each moves between 5% and 29% of its window to the wrong sign. Taken as white error spread over the band, these give 44.2 dB, so the late windows account for the whole fall of the model.
@@ -306,3 +308,12 @@ The gap was traced to the size of the late charge, with the direction and the cu
 The model takes the deck's settling time as the moment the window switches, and it is therefore optimistic at ss_cold by roughly 4 dB on the bench's record. Measuring the DAC current's own crossing in the late-decision deck, in place of q's settling, would close most of that gap.
 
 **Trip point outside the sign-off environment.** Run by hand without the `.spiceinit` that signoff writes (`ngbehavior=hsa` and the others), the same late-decision deck finds the ss_cold trip point for a one at 3.102 mV in place of 3.153 mV. Probe runs of the core must use signoff's `.spiceinit`, or their trip points will not match the model's.
+
+## CI time
+
+**CI past its time-out.** A CI run of the chain above, before the model bench was split, did not finish within the 7,200 s that CI is given. The modulator's configuration spent 5,227 s on its rows with five jobs, while the core's took three cores until its own runs had ended and then left them idle; the planted faults, which run after the rows, did not finish. Its loop runs took 1.61 to 1.90 s of process CPU a clock with eight runs on eight cores, and the `model` bench 1,484 to 1,563 s a corner. An estimate from the CPU of those runs and of single bench runs puts the rows, the faults and the core's configuration at about 44,000 s of CPU under that load once the model benches also run the late-decision deck, or 5,500 s on eight cores if no core ever idled. Three changes cut that, and none changes a circuit or a row.
+
+- Scheduling. The modulator's configuration now takes every core and the core's configuration a quarter of them besides (`make signoff`), so the host carries ten runs on eight cores only while the core's runs last (about 5,000 s of CPU on two jobs), and no core idles after them. The longest benches come first in each configuration: `model_agreement`, `loop_dc` and `model` in the modulator's, `late_decision` in the core's.
+- Loop integration. One level of `loop_dc` at tt, run alone for 81 clocks, took 77.5 s of CPU (0.96 s a clock): 14,791 time points, 3,909 of them rejected, 54,777 Newton iterations, with 70% of the time in device evaluation and 15% in factoring. A higher iteration limit (itl4 = 40) gave the same counts, so the rejections are truncation-error rejections. Over one level of 320 clocks at 0 FS at tt the loop took 239,569 iterations at trtol = 12, 180,361 at 20 and 123,970 at 40. Counting the decisions against the sign of o2 read just before the falling clock edge by more than 2 mV, trtol 12 and 20 gave none and 40 gave 53 (chgtol = 1e-14 at trtol 12 gave 71). Over 63 clocks at 0 FS, the DAC charge of a one and of a zero read 1.76232 and -1.74870 pC at trtol 12, 1.75894 and -1.74520 pC at 20, and 1.75865 and -1.74855 pC at a 50 ps step with the default trtol, so trtol 20 holds the charge of a full-scale step ((one - zero)/2) within 0.09% of the fine run where 12 held it within 0.11%. The loop benches now run at trtol = 20 (explore decks of one level of `loop_dc` with the extracted core, run by hand at tt with ngspice alone).
+- The late-decision deck in the model's benches. The model's two benches run `bench/late_decision.sp` at a 20 ps step (its `tstep`), the core's row at 10 ps. At 20 ps the trip points read 0.7400 and 0.4684 mV at tt and 0.9601 and 0.6863 mV at ss_cold, against 0.7368 and 0.4636 mV and 0.9568 and 0.6837 mV at 10 ps, and the margins for a one and a zero 1.4606 and 1.1115 ns at tt and 1.8142 and 1.6886 ns at ss_cold, against 1.4565 and 1.1084 ns and 1.8042 and 1.6849 ns. The run took 606 and 687 s of CPU against 1,051 and 1,082 s (`signoff sim signoff/core.toml late_decision --corner X --samples 0` with the step changed, extracted core alone, on a host running ten simulations and seven).
+
