@@ -32,7 +32,7 @@ xdut inp inn clk rst vref q vdd 0 gyrerail
 cq q 0 20f
 
 * the loop bench's integration settings
-.option method=gear trtol=12 chgtol=1e-15 klu
+.option method=gear trtol=20 chgtol=1e-15 klu
 
 .save v(q)
 

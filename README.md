@@ -22,26 +22,26 @@ The transconductor and the DAC sum their currents on the first integrator's capa
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` with an empty HOME on a clean clone of commit 65e0432, which holds this revision's circuits, benches, model and logic; the commits after it change comments, documents, the scripts that write them and `make spectrum` only. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 125 C, low R and C); `noise` runs each corner at 125 C, and the mismatch samples run at tt. The Source column says what each figure was simulated on: extracted (the drawn core's extraction, the other blocks as schematics), schematic, model (the real-number model with parameters from its own block runs at that corner), RTL (the decimator in Verilator and Icarus) or routed (the decimator after OpenROAD). The tables were made by `tools/results_table.py` from the logs of the runs of the modulator's configuration (`--runs`, so that the Source column can tell the drawn core's extraction from a schematic) and from `spec/values.csv` of the core's configuration.
+Every figure below comes from one CI run, `.ci/run` with an empty HOME on a clean clone of commit 9a5e803, with no other simulation on the host, which holds this revision's circuits, benches, model and logic; the commits after it change comments, documents and `make spectrum`'s integration setting only. The clone had no lock beside it, so signoff's lock comparison read N/A in that run. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 125 C, low R and C); `noise` runs each corner at 125 C, and the mismatch samples run at tt. The Source column says what each figure was simulated on: extracted (the drawn core's extraction, the other blocks as schematics), schematic, model (the real-number model with parameters from its own block runs at that corner), RTL (the decimator in Verilator and Icarus) or routed (the decimator after OpenROAD). The tables were made by `tools/results_table.py` from the logs of the runs of the modulator's configuration (`--runs`, so that the Source column can tell the drawn core's extraction from a schematic) and from `spec/values.csv` of the core's configuration.
 
 ### The modulator (`signoff/gyrerail.toml`)
 
 | Row | Limit | tt | ss_cold | ff_hot | Other | Source |
 |---|---|---|---|---|---|---|
-| `dc_error_schematic` | ≤ 2.0 % FS | 1.11e-14 | - | - | - | schematic |
-| `dc_error` | ≤ 4.5 % FS | 0.781 | 0.781 | 1.56 | - | extracted |
-| `dc_error_mismatch` | ≤ 4.5 % FS | - | - | - | worst 1.56 of 6 mismatch samples | extracted |
-| `dac_charge` | ≤ 0.5 % | 0.000233 | 0.0993 | 1.03e-05 | - | extracted |
+| `dc_error_schematic` | ≤ 2.0 % FS | 0.781 | - | - | - | schematic |
+| `dc_error` | ≤ 4.5 % FS | 0.781 | 1.56 | 1.56 | - | extracted |
+| `dc_error_mismatch` | ≤ 4.5 % FS | - | - | - | worst 2.34 of 6 mismatch samples | extracted |
+| `dac_charge` | ≤ 0.5 % | 0.000127 | 0.000616 | 4.13e-05 | - | extracted |
 | `power` | ≤ 2.0 mW | 1.97 | - | - | - | extracted |
 | `cmfb1_phase_margin` | ≥ 50 deg | 64.6 | 66.9 | 60.7 | - | schematic |
 | `cmfb2_phase_margin` | ≥ 50 deg | 91.5 | 95.8 | 87.6 | - | extracted |
 | `bias_phase_margin` | ≥ 50 deg | 60.5 | 62.6 | 60.3 | - | extracted |
 | `startup` | ≤ 2.0 us | 1.72 | 1.8 | 1.45 | - | extracted |
 | `input_noise` | ≤ 35 uV | - | - | - | 28.6 at ff_hot temp=125; 31.2 at ss_cold temp=125; 30.1 at tt temp=125 | schematic |
-| `model_sndr` | ≥ 64 dB | 68.3 | 67.9 | 67.4 | - | model |
-| `model_dc_agreement` | ≤ 1.5 % FS | 0 | - | - | - | model |
-| `model_sndr_typical` (stretch) | ≥ 68 dB | 68.3 | - | - | - | model |
-| `model_dc_agreement_corners` (stretch) | ≤ 1.5 % FS | 0 | 0.781 | 0.781 | - | model |
+| `model_sndr` | ≥ 64 dB | 67.6 | 67.9 | 66.8 | - | model |
+| `model_dc_agreement` | ≤ 1.5 % FS | 0.781 | - | - | - | extracted |
+| `model_sndr_typical` (stretch) | ≥ 68 dB | 67.6 | - | - | - | model |
+| `model_dc_agreement_corners` (stretch) | ≤ 1.5 % FS | 0.781 | 0.781 | 0 | - | extracted |
 | `decimator_failures` | ≤ 0 | 0 | - | - | - | RTL |
 | `decimator_unknown_outputs` | ≤ 0 | 0 | - | - | - | RTL |
 | `decimator_route_violations` | ≤ 0 | 0 | - | - | - | routed |
@@ -49,28 +49,28 @@ Every figure below comes from one CI run, `.ci/run` with an empty HOME on a clea
 | `decimator_hold_slack_slow` | ≥ 0 ns | 0.827 | - | - | - | routed |
 | `decimator_setup_slack_fast` | ≥ 0 ns | 5.48 | - | - | - | routed |
 | `decimator_hold_slack_fast` | ≥ 0 ns | 0.228 | - | - | - | routed |
-| `full_scale_typical` | ≥ -1.0 and ≤ 1.0 % | 0.284 | - | - | - | extracted |
+| `full_scale_typical` | ≥ -1.0 and ≤ 1.0 % | 0.579 | - | - | - | extracted |
 | `input_gm_flatness` | ≤ 1.0 % | 0.121 | 0.145 | 0.269 | - | schematic |
 | `input_headroom` | ≥ 0.03 V | 0.101 | 0.116 | 0.0735 | - | schematic |
 | `tail_headroom` | ≥ 0.15 V | 0.294 | 0.228 | 0.375 | - | schematic |
 | `tail_saturation` | ≥ 0.03 V | 0.121 | 0.0721 | 0.178 | - | schematic |
 | `input_hd3` | ≤ -75 dBc | -82.7 | -90.3 | -76.9 | - | schematic |
 | `integrator1_leakage` | ≥ 100 | 903 | 685 | 818 | - | schematic |
-| `switch_rail_phase_margin` | ≥ 50 deg | 60.8 | 67.6 | 66.5 | - | extracted |
+| `switch_rail_phase_margin` | ≥ 50 deg | 78.9 | 82.1 | 75.8 | - | extracted |
 | `startup_reached` | ≥ 1 | 1 | 1 | 1 | - | extracted |
 | `startup_dac_current` | ≤ 2.0 us | 0.75 | 1.02 | 0.563 | - | extracted |
-| `window_margin` | ≥ 0.3 ns | 1.71 | 2.56 | 1.33 | - | extracted |
-| `o1_swing` | ≤ 120 mV | 56.5 | 38.3 | 79.1 | - | extracted |
-| `load_headroom` | ≥ 0.05 V | 0.359 | 0.222 | 0.501 | - | extracted |
+| `window_margin` | ≥ 0.3 ns | 1.69 | 2.51 | 1.32 | - | extracted |
+| `o1_swing` | ≤ 120 mV | 56.7 | 37.1 | 80.4 | - | extracted |
+| `load_headroom` | ≥ 0.05 V | 0.359 | 0.223 | 0.5 | - | extracted |
 | `integrator2_zero_pole` | ≤ 0.03 | 0.0206 | 0.0239 | 0.0179 | - | extracted |
 | `integrator2_leakage` | ≥ 50 | 423 | 394 | 412 | - | extracted |
-| `switch_rail_excursion` | ≤ 16 mV | 7.52 | 34.7 | 7.48 | - | extracted |
+| `switch_rail_excursion` | ≤ 16 mV | 6.56 | 6.3 | 7.1 | - | extracted |
 | `bias_phase_margin_cold` | ≥ 50 deg | - | - | - | 54.7 at ff_hot temp=-40 | extracted |
-| `o1_swing_cold` | ≤ 120 mV | - | - | - | 115 at ff_hot temp=-40 | extracted |
+| `o1_swing_cold` | ≤ 120 mV | - | - | - | 112 at ff_hot temp=-40 | extracted |
 
-`switch_rail_excursion` misses at ss_cold and stands in `signoff/pending`: at that corner a late latch decision can leave the flip-flop's master metastable into the DAC window (see the design notes). Every other row is met. The model's rows take their parameters from the `model` bench's own block runs at each corner, which simulate the extracted core, and its agreement row compares the model with the transistor loop with the extracted core over the same 256 clocks from reset. With its noise off the model reads 70.5, 69.3 and 68.3 dB of SQNR at tt, ss_cold and ff_hot.
+Every row is met, and both configurations end SIGNOFF PASS with both planted faults of each caught. The quantizer chain settles every decision at `q` before the DAC window opens at every corner, so the switch rail's excursion at ss_cold now reads 6.3 mV (34.7 mV on the chain before). The stretch row `model_sndr_typical` reads 67.6 dB at tt against its 68 dB, and is printed only: the model now takes the chain's two trip points at `q`, for a one after a zero and a zero after a one, in place of one latch offset (see the design notes). The model's rows take their parameters from the `model` and `model_agreement` benches' own block runs at each corner, which simulate the extracted core, and the agreement rows compare the model with the transistor loop with the extracted core over the same 256 clocks from reset. With its noise off the model reads 69.7, 69.0 and 68.6 dB of SQNR at tt, ss_cold and ff_hot.
 
-The decks that signoff runs print ngspice's own process CPU (`cpu_s`, user plus system, read from `/proc` by the deck before it ends) and its elapsed time (`wall_s`), and the loop benches also print `cpu_s_per_clock`. CI prints these for every loop run at the end of its log, beside the run's wall time and the CPU of the whole run. In the CI run above the loop benches reported ngspice's analysis time instead, which on this build is elapsed time and not CPU: 2.1 to 3.0 s per clock with the extracted core and 1.8 s for the schematic loop, on a host running eleven to twelve runs on eight cores. The `model` bench took about 2,300 s of CPU at each corner, three quarters of it in its transistor loop. The whole CI run took 7,854 s on eight cores, with up to four simulations outside CI sharing the host, against the 30 minutes that CI aims at; the modulator's configuration ended SIGNOFF OPEN (only `switch_rail_excursion` failed, and it is pending) with both planted faults caught, and the core's SIGNOFF PASS. The time and stands in `signoff/pending` as `ci_wall_time`.
+The decks that signoff runs print ngspice's own process CPU (`cpu_s`, user plus system, read from `/proc` by the deck before it ends) and its elapsed time (`wall_s`), and the loop benches also print `cpu_s_per_clock`; the model benches print the CPU of their block runs, of the model and of their transistor loop. CI prints these at the end of its log, beside the run's wall time and the CPU of the whole run. In the CI run above the loop with the extracted core took 1.07 to 1.15 s of CPU a clock and the schematic loop 0.61 s, with eight to ten runs on eight cores; the `model` bench took 639 to 690 s of CPU a corner and `model_agreement` 1,593 to 1,635 s, of which its transistor loop took 881 to 963 s. The whole run took 4,402 s of wall time and 27,922 s of CPU on eight cores: 3,624 s for the modulator's rows and 744 s for its planted faults, beside 2,710 s and 902 s for the core's. That is within the 7,200 s that CI is given but not the 30 minutes that it aims at, and stands in `signoff/pending` as `ci_wall_time`.
 
 ### The drawn core alone (`signoff/core.toml`)
 
@@ -78,19 +78,21 @@ The core is 196 by 295 um (57,883 um²), drawn by `layout/core.py`. signoff's DR
 
 | Row | Limit | tt | ss_cold | ff_hot | Other | Source |
 |---|---|---|---|---|---|---|
-| `core_dac_charge` | ≤ 0.5 % | 0.000233 | 0.0993 | 1.03e-05 | - | extracted |
-| `core_window_margin` | ≥ 0.3 ns | 1.71 | 2.56 | 1.33 | - | extracted |
-| `core_delta` | ≥ 0.1 and ≤ 1.25 ns | 0.36 | 0.341 | 0.395 | - | extracted |
-| `core_one_after_one` | ≥ -0.5 and ≤ 0.5 % | 0.118 | 0.126 | 0.044 | - | extracted |
-| `core_charge_share` | ≥ 0.975 and ≤ 1.025 | 0.991 | 0.997 | 0.99 | - | extracted |
+| `core_dac_charge` | ≤ 0.5 % | 0.000127 | 0.000616 | 4.13e-05 | - | extracted |
+| `core_window_margin` | ≥ 0.3 ns | 1.69 | 2.51 | 1.32 | - | extracted |
+| `core_delta` | ≥ 0.1 and ≤ 1.25 ns | 0.351 | 0.325 | 0.388 | - | extracted |
+| `core_one_after_one` | ≥ -0.5 and ≤ 0.5 % | -0.0409 | 0.0042 | -0.0795 | - | extracted |
+| `core_charge_share` | ≥ 0.975 and ≤ 1.025 | 0.99 | 0.991 | 0.989 | - | extracted |
+| `core_late_decision` | ≥ 0.3 ns | 1.11 | 1.68 | 0.868 | - | extracted |
+| `core_late_charge` | ≤ 0.5 % | 0.000396 | 0.0866 | 0.000827 | - | extracted |
 
 ### Corner crossings
 
-`make crossings` runs each block's shortest bench at ss 1.62 V 125 C, ff 1.62 V 125 C, ff 1.98 V -40 C and each process with the opposite passive corner, outside CI, and the loop and the model at ff 1.98 V -40 C and ss 1.62 V 125 C, where Rz C2/T is furthest from nominal; `doc/crossings.md` holds the table of the last run (extracted core). Two of 127 rows miss there, `startup` at ss_hot (2.50 us) and the core's charge share at ss_hot (0.9745), and both stand in `signoff/pending`. The model reads 66.15 dB of SNDR at ff_cold and 66.93 dB at ss_hot, where Rz C2/T is 1.30 and 2.33. The model's two runs there were made with `signoff sim crossings/gyrerail.toml model --corner ff_cold --samples 0 -j 1` (and `ss_hot`), and the page was rebuilt from their logs and those of the last run with `--reuse`.
+`make crossings` runs each block's shortest bench at ss 1.62 V 125 C, ff 1.62 V 125 C, ff 1.98 V -40 C and each process with the opposite passive corner, outside CI, and the loop and the model at ff 1.98 V -40 C and ss 1.62 V 125 C, where Rz C2/T is furthest from nominal; `doc/crossings.md` holds the table of the last run (extracted core, on the quantizer chain before the present one; it has not been rerun since). Two of 127 rows miss there, `startup` at ss_hot (2.50 us) and the core's charge share at ss_hot (0.9745), and both stand in `signoff/pending`. On the quantizer chain before the present one the model read 66.15 dB of SNDR at ff_cold and 66.93 dB at ss_hot, where Rz C2/T is 1.30 and 2.33. The model's two runs there were made with `signoff sim crossings/gyrerail.toml model --corner ff_cold --samples 0 -j 1` (and `ss_hot`), and the page was rebuilt from their logs and those of the last run with `--reuse`.
 
 ### Transistor spectrum
 
-`make spectrum` ran the transistor loop with the extracted core for 8,192 clocks of a -6 dBFS tone at 101.6 kHz at tt (`signoff sim spectrum/gyrerail.toml spectrum --corner tt`, 14,049 s of ngspice's analysis time, which is elapsed time on this build, on a loaded host), and the noiseless model of the CI run's `model` bench at tt on the same record. The transistor loop reads 67.3 dB of SQNR and the model 69.4 dB, so the model is 2.1 dB optimistic on the loop's own shaping at tt. The transistor spectrum carries a second harmonic at -74 dBc that the model's does not (-93 dBc), which accounts for part of the gap (`doc/plots/spectrum_compare.png`). No row holds this comparison.
+On the quantizer chain before the present one, `make spectrum` ran the transistor loop with the extracted core for 8,192 clocks of a -6 dBFS tone at 101.6 kHz at tt (`signoff sim spectrum/gyrerail.toml spectrum --corner tt`, 14,049 s of ngspice's analysis time, which is elapsed time on this build, on a loaded host), and the noiseless model of the CI run's `model` bench at tt on the same record. The transistor loop reads 67.3 dB of SQNR and the model 69.4 dB, so the model is 2.1 dB optimistic on the loop's own shaping at tt. The transistor spectrum carries a second harmonic at -74 dBc that the model's does not (-93 dBc), which accounts for part of the gap (`doc/plots/spectrum_compare.png`). No row holds this comparison. On the present chain `make spectrum` now runs four records of 8,192 clocks at tone bins 11, 13, 17 and 19 at one corner and compares their averaged in-band power with the model's on the same records. Its run at ss_cold, which must read at least 66 dB and within 1.5 dB of the model, has not finished and stands in `signoff/pending` as `spectrum_ss_cold`; on the chain before, one 4,096-clock record at ss_cold read 37.4 dB of SQNR against 45.3 dB from the noiseless model on the same record.
 
 ## Tools
 

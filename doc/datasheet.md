@@ -2,13 +2,14 @@
 
 Gyrerail is a second-order continuous-time delta-sigma modulator for on-die rail and current-sense telemetry on SKY130. It converts a ±0.3 V differential input at 0.9 V common mode into a one-bit stream at 64 MHz, and a sinc3 decimate-by-64 filter on sky130_fd_sc_hd turns that stream into 19-bit words at 1 MHz. The modulator is built from the kit's 1.8 V devices, MIM capacitors and poly resistors, and runs from 1.62 V to 1.98 V over -40 C to 125 C.
 
-The feedback path does not depend on how long the quantizer takes to decide. A StrongARM latch decides on the second integrator's output, a master-slave flip-flop retimes the decision at the falling clock edge, and a return-to-zero current-steering DAC delivers its charge only in the second half of the period, after the flip-flop has settled. A slow decision near the latch's trip point therefore delivers the same charge as a fast one.
+The feedback path does not depend on how long the quantizer takes to decide. A StrongARM latch decides on the second integrator's output, a master-slave flip-flop retimes the decision at the falling clock edge, and a return-to-zero current-steering DAC delivers its charge only in the second half of the period, after the flip-flop has settled. A slow decision near the latch's trip point therefore delivers the same charge as a fast one. The latch's cross-coupled pairs and the inverters after it are LVT devices and the flip-flop is made of clocked inverters, so that the chain settles at `q` well before the window opens even at ss, 1.62 V and -40 C, for a decision only 10 nV from its own trip point.
 
 ## Features
 
 - 64 dB SNDR over 500 kHz for a -6 dBFS tone at every corner (model with parameters from the corner's block runs)
 - ±0.3 V differential full scale at 0.9 V common mode, from a 1 kΩ differential source
 - Metastability-insensitive feedback, with a DAC charge that varies by less than 0.5% from 0.1 mV to 50 mV of latch overdrive (extracted core)
+- Every decision settles at `q` at least 0.87 ns before the DAC window opens, even 10 nV from the quantizer chain's trip point, at every corner, and such a decision's charge is within 0.09% of a strong one's (`core_late_decision` and `core_late_charge`, extracted core alone)
 - Under 2.0 mW at 1.8 V and 27 C, decimator excluded
 - 19-bit unsigned sinc3 output at 1 MHz, with an output-valid strobe
 - A real-number SystemVerilog model for chip-level simulation, with its parameters taken from transistor runs at each corner
@@ -18,14 +19,14 @@ The feedback path does not depend on how long the quantizer takes to decide. A S
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
-| SNDR, -6 dBFS tone, 0 to 500 kHz | 67.4 | 68.3 | 68.3 | dB | ≥ 64 dB | model |
-| Model against transistor loop, DC test | 0 | 0 | 0.781 | % FS | ≤ 1.5 % FS | model |
+| SNDR, -6 dBFS tone, 0 to 500 kHz | 66.8 | 67.6 | 67.9 | dB | ≥ 64 dB | model |
+| Model against transistor loop, DC test | 0.781 | 0.781 | 0.781 | % FS | ≤ 1.5 % FS | extracted |
 | DC error from ideal, 256 clocks, untrimmed | 0.781 | 0.781 | 1.56 | % FS | ≤ 4.5 % FS | extracted |
 | Supply power while converting, 1.8 V, 27 C | 1.97 | 1.97 | 1.97 | mW | ≤ 2.0 mW | extracted |
 | Input-referred noise, 1 Hz to 500 kHz, 125 C | 28.6 | 30.1 | 31.2 | uV | ≤ 35 uV | schematic |
-| Full-scale error | 0.284 | 0.284 | 0.284 | % | ≥ -1.0 and ≤ 1.0 % | extracted |
+| Full-scale error | 0.579 | 0.579 | 0.579 | % | ≥ -1.0 and ≤ 1.0 % | extracted |
 | Front-end HD3 at -6 dBFS | -90.3 | -82.7 | -76.9 | dBc | ≤ -75 dBc | schematic |
-| DAC charge change, 0.1 to 50 mV overdrive | 1.03e-05 | 0.000233 | 0.0993 | % | ≤ 0.5 % | extracted |
+| DAC charge change, 0.1 to 50 mV overdrive | 4.13e-05 | 0.000127 | 0.000616 | % | ≤ 0.5 % | extracted |
 | Start-up, integrator common modes within 10 mV | 1.45 | 1.72 | 1.8 | us | ≤ 2.0 us | extracted |
 | CMFB1 phase margin | 60.7 | 64.6 | 66.9 | deg | ≥ 50 deg | schematic |
 | CMFB2 phase margin | 87.6 | 91.5 | 95.8 | deg | ≥ 50 deg | extracted |
@@ -33,9 +34,9 @@ The feedback path does not depend on how long the quantizer takes to decide. A S
 | Decimator setup slack, slow corner, 5% derate | 5.42 | 5.42 | 5.42 | ns | ≥ 0 ns | routed |
 | Decimator hold slack, fast corner, 5% derate | 0.228 | 0.228 | 0.228 | ns | ≥ 0 ns | routed |
 
-Min and Max are the least and greatest figures over the three CI corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, high R and C; ff_hot: ff, 1.98 V, 125 C, low R and C), Typ is the tt figure, and the noise row takes each corner at 125 C. Every figure comes from one CI run, `.ci/run` with an empty HOME on a clean clone of commit 65e0432, which holds this revision's circuits, benches, model and logic, read from the logs of its finished runs with `python3 tools/results_table.py signoff/gyrerail.toml build/signoff/gyrerail --runs --keys ...`. The Source column says what each figure was simulated on: the model (with parameters from that corner's block runs, which use the extracted core), the extracted core (with the other blocks as schematics), the schematics alone, the RTL, or the routed decimator.
+Min and Max are the least and greatest figures over the three CI corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, high R and C; ff_hot: ff, 1.98 V, 125 C, low R and C), Typ is the tt figure, and the noise row takes each corner at 125 C. Every figure comes from one CI run, `.ci/run` with an empty HOME on a clean clone of commit 9a5e803 with no other simulation on the host, which holds this revision's circuits, benches, model and logic, read from the logs of its finished runs with `python3 tools/results_table.py signoff/gyrerail.toml build/signoff/gyrerail --runs --keys ...`. The Source column says what each figure was simulated on: the model (with parameters from that corner's block runs, which use the extracted core), the extracted core (with the other blocks as schematics), the schematics alone, the RTL, or the routed decimator.
 
-SQNR, the model's figure with its noise off, reads 70.5, 69.3 and 68.3 dB at tt, ss_cold and ff_hot, so the loop's own noise shaping leaves room for the front end's noise at every corner. At the crossings outside CI where Rz C2/T is furthest from nominal, the model reads 66.2 dB of SNDR (66.6 dB of SQNR) at ff, 1.98 V, -40 C with low R and C, where Rz C2/T is 1.30, and 66.9 dB (69.2 dB) at ss, 1.62 V, 125 C with high R and C, where it is 2.33 (`doc/crossings.md`).
+SQNR, the model's figure with its noise off, reads 69.7, 69.0 and 68.6 dB at tt, ss_cold and ff_hot, so the loop's own noise shaping leaves room for the front end's noise at every corner. At the crossings outside CI where Rz C2/T is furthest from nominal, on the quantizer chain before the present one, the model read 66.2 dB of SNDR (66.6 dB of SQNR) at ff, 1.98 V, -40 C with low R and C, where Rz C2/T is 1.30, and 66.9 dB (69.2 dB) at ss, 1.62 V, 125 C with high R and C, where it is 2.33 (`doc/crossings.md`).
 
 ## Pins
 
@@ -64,6 +65,8 @@ SQNR, the model's figure with its noise off, reads 70.5, 69.3 and 68.3 dB at tt,
 
 Start the clock with the supply, and hold `rst` high for at least 1.5 µs after the supply has reached its final value. During that time the bias block starts, the switch-driver rail settles under the running clock, and the DAC's gate filter is precharged. Release `rst` at a falling clock edge. The first decision after the release is taken at the next rising edge and appears on `q` after the falling edge that follows. The integrators' common modes settle within 2 µs of the supply ramp (the `startup` row below), so a release at 1.5 µs or later starts the loop from its reset state at every corner.
 
+A reset while converting must last at least 2.1 µs, not 1.5 µs. Its rising edge shares charge from the DAC reference's precharge copies into the bias block's master gate, every bias current collapses for about 17 clocks, and the DAC current comes back within 0.1% 69, 79 and 102 clocks after the rise at ff_hot, tt and ss_cold, and the o2 common mode within 1 mV after 107, 121 and 134 clocks (extracted core, a copy of the `loop_dc` deck that raises `rst` again while converting, run outside CI). A shorter reset restarts the loop with a DAC current that is still low: after 32 clocks a +0.5 FS input read +0.531 instead of +0.5 at tt.
+
 Assert the decimator's `rst` with the modulator's and release it on the same rising edge or later. Discard the first three words after the release, which hold the sinc3 response of fewer than 190 bits.
 
 ## Output coding
@@ -86,7 +89,7 @@ The model injects the input share of this noise at its input and the DAC referen
 
 ## Model
 
-`gyrerail_model` (`model/gyrerail.sv`) steps the loop's equations 64 times a clock period: the transconductor's DC transfer as a table (so its distortion is in the loop), both integrators with their leakage, Rz and C2 with the pole of the o2 node's capacitance, the DAC charge of a one and a zero in its window, the one-after-one charge error, the latch's offset and its resolution time against overdrive, and the reset state. Its parameter defaults are an ideal loop with no noise, so you can drop it into a chip simulation without a parameter file. The `model` bench writes `gyrerail_corner`, a wrapper with every parameter from its own block runs at a corner, which you can use in place of the defaults.
+`gyrerail_model` (`model/gyrerail.sv`) steps the loop's equations 64 times a clock period: the transconductor's DC transfer as a table (so its distortion is in the loop), both integrators with their leakage, Rz and C2 with the pole of the o2 node's capacitance, the DAC charge of a one and a zero in its window, the one-after-one charge error, the quantizer chain's two trip points read at `q` (for a one after a zero and a zero after a one) and its settling time at `q` against overdrive, and the reset state. A decision that settles after the window opens steers the old bit's current until it settles, as the transistors do. Its parameter defaults are an ideal loop with no noise, so you can drop it into a chip simulation without a parameter file. The `model` and `model_agreement` benches each write `gyrerail_corner`, a wrapper with every parameter from their own block runs at a corner, which you can use in place of the defaults.
 
 | Port | Type | Function |
 |---|---|---|
@@ -95,31 +98,32 @@ The model injects the input share of this noise at its input and the DAC referen
 | `vin` | real | Differential input in volts |
 | `q` | logic | Bitstream, changes at the falling clock edge |
 
-The `model` bench at each corner also prints the parameters that it took from its block runs. These are from the CI run named under Key parameters.
+The `model` bench at each corner also prints the parameters that it took from its block runs, and `model_agreement` the bitstream mean's gap to the transistor loop. These are from the CI run named under Key parameters; the trip points and settling come from the late-decision deck at the 20 ps step that the model's benches use.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SNDR, -6 dBFS (dB) | 68.3 | 67.9 | 67.4 |
-| SQNR, noise off (dB) | 70.5 | 69.3 | 68.3 |
+| SNDR, -6 dBFS (dB) | 67.6 | 67.9 | 66.8 |
+| SQNR, noise off (dB) | 69.7 | 69.0 | 68.6 |
 | Transconductor Gm (µS) | 375 | 347 | 403 |
 | Its HD3 at -6 dBFS, from the table (dBc) | -82.8 | -89.9 | -77.0 |
 | Second integrator gm (µS) | 122 | 118 | 125 |
 | C1 a side (pF) | 28.1 | 31.4 | 24.9 |
-| Rout C1/T | 946 | 879 | 828 |
+| Rout C1/T | 946 | 879 | 827 |
 | Rz C2/T | 1.75 | 2.16 | 1.41 |
 | Rz Co2/T | 0.021 | 0.024 | 0.018 |
 | Rout C2/T | 580 | 565 | 554 |
-| Charge of a one (pC) | 1.763 | 1.614 | 1.933 |
-| One after one (%) | 0.118 | 0.126 | 0.044 |
-| Window opening after the falling edge (ns) | 2.60 | 3.99 | 2.01 |
-| Window width (ns) | 8.01 | 8.07 | 8.03 |
-| Latch clock after the window (ns) | 0.36 | 0.34 | 0.39 |
-| Latch offset (mV) | 0.46 | 3.17 | -0.88 |
-| Latch resolution at 1 mV (ns) | 0.99 | 1.96 | 0.71 |
-| Full scale (V) | 0.3001 | 0.2971 | 0.3065 |
+| Charge of a one (pC) | 1.765 | 1.609 | 1.937 |
+| One after one (%) | 0.063 | 0.046 | 0.070 |
+| Window opening after the falling edge (ns) | 2.65 | 4.06 | 2.05 |
+| Window width (ns) | 7.99 | 8.03 | 8.01 |
+| Latch clock after the window (ns) | 0.35 | 0.33 | 0.39 |
+| Trip point at `q`, one after a zero (mV) | 0.740 | 0.960 | 0.437 |
+| Trip point at `q`, zero after a one (mV) | 0.468 | 0.686 | 0.163 |
+| `q` settled, 10 nV past the trip point, one / zero (ns) | 1.19 / 1.54 | 2.25 / 2.37 | 0.95 / 1.18 |
+| Full scale (V) | 0.3002 | 0.2963 | 0.3070 |
 | Input noise at the corner's temperature (µV rms) | 23.6 | 22.1 | 25.5 |
-| DAC reference noise on the charge (ppm rms) | 28.1 | 26.5 | 29.7 |
-| Bitstream mean gap to the transistor loop (% FS) | 0 | 0.781 | 0.781 |
+| DAC reference noise on the charge (ppm rms) | 28.0 | 26.5 | 29.5 |
+| Bitstream mean gap to the transistor loop (% FS) | 0.781 | 0.781 | 0 |
 
 ## Decimator
 
@@ -127,16 +131,17 @@ The `model` bench at each corner also prints the parameters that it took from it
 
 ## Limitations
 
-- The switch-driver rail's excursion over the counted clocks reads 34.7 mV at ss_cold against the 16 mV that the design holds it to (`loop_dc`, extracted core). A late latch decision there can leave the flip-flop's master metastable into the DAC window. The DC rows are met at that corner.
-- At ss, 1.62 V, 125 C with high R and C, a crossing outside CI, the integrators' common modes settle in 2.50 µs and the core's charge share reads 0.9745 (`doc/crossings.md`).
-- The model's SNDR meets the 68 dB stretch figure at tt only. ss_cold and ff_hot read below it, and the stretch row is judged at tt alone.
+- At ss, 1.62 V, 125 C with high R and C, a crossing outside CI, the integrators' common modes settle in 2.50 µs and the core's charge share reads 0.9745 (`doc/crossings.md`, run on the quantizer chain before the present one).
+- The model's SNDR does not meet the 68 dB stretch figure at any corner: 67.6 dB at tt, where it is judged. The trip points that the model now takes at `q` differ by 0.27 mV between a one after a zero and a zero after a one, where one latch offset stood before.
 - Noise figures are estimates from `.noise` of the DAC held split and steered, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's noise is a seeded sequence shaped to those spectra.
 - The model holds no latch noise and no clamping of the integrator states beyond the ends of its transfer tables. The charge of a zero after a zero is taken to carry the same error as a one after a one.
-- The latch's trip point reads 3.2 mV at ss_cold against under 1 mV at tt and ff_hot (`model`, extracted core). It enters the model as an offset at o2, behind the gain of both integrators.
+- The model switches a late decision's DAC current when `q` settles, about 0.7 ns before the transistors' DAC current does, so it would be optimistic where decisions are late. On the present chain none is late at the CI corners (its late band is empty at tt, ss_cold and ff_hot).
+- A reset while converting must last 2.1 µs (see Reset and clock sequence).
+- The transistor loop's spectrum at ss_cold on the present chain (`make spectrum CORNER=ss_cold`) has not been run to the end; it stands in `signoff/pending`.
 
 ## Transistor spectrum
 
-`make spectrum` runs the transistor loop with the extracted core for 8,192 clocks of a -6 dBFS tone at tt and the noiseless model on the same record. In its last run (the model of the CI run named under Key parameters) the transistor loop read 67.3 dB of SQNR and the model 69.4 dB. The transistor spectrum carries a second harmonic at -74 dBc, against -93 dBc in the model, so the model is about 2 dB optimistic on the loop's own shaping at tt. The transistors are silent in transient, so neither spectrum holds device noise.
+`make spectrum` runs the transistor loop with the extracted core for four records of 8,192 clocks of a -6 dBFS tone at one corner and the noiseless model on the same records. Its run at ss_cold on the present chain has not finished. In its last run at tt, on the quantizer chain before the present one, with one record and the model of that chain's CI run, the transistor loop read 67.3 dB of SQNR and the model 69.4 dB. The transistor spectrum carries a second harmonic at -74 dBc, against -93 dBc in the model, so the model is about 2 dB optimistic on the loop's own shaping at tt. The transistors are silent in transient, so neither spectrum holds device noise.
 
 ![Transistor loop against the model](plots/spectrum_compare.png)
 

@@ -313,7 +313,9 @@ The model takes the deck's settling time as the moment the window switches, and 
 
 **CI past its time-out.** A CI run of the chain above, before the model bench was split, did not finish within the 7,200 s that CI is given. The modulator's configuration spent 5,227 s on its rows with five jobs, while the core's took three cores until its own runs had ended and then left them idle; the planted faults, which run after the rows, did not finish. Its loop runs took 1.61 to 1.90 s of process CPU a clock with eight runs on eight cores, and the `model` bench 1,484 to 1,563 s a corner. An estimate from the CPU of those runs and of single bench runs puts the rows, the faults and the core's configuration at about 44,000 s of CPU under that load once the model benches also run the late-decision deck, or 5,500 s on eight cores if no core ever idled. Three changes cut that, and none changes a circuit or a row.
 
-- Scheduling. The modulator's configuration now takes every core and the core's configuration a quarter of them besides (`make signoff`), so the host carries ten runs on eight cores only while the core's runs last (about 5,000 s of CPU on two jobs), and no core idles after them. The longest benches come first in each configuration: `model_agreement`, `loop_dc` and `model` in the modulator's, `late_decision` in the core's.
+- Scheduling. The modulator's configuration now takes every core and the core's configuration a quarter of them besides (`make signoff`), so the host carries ten runs on eight cores only while the core's runs last (about 5,000 s of CPU on two jobs), and no core idles after them. The order of the benches in a configuration does not set when they run: in the CI run below signoff started them in the order of the rows that read them, the lock's rows first, so the ten `loop_dc` runs started first and the two model benches only after `noise`, about 40 minutes in.
 - Loop integration. One level of `loop_dc` at tt, run alone for 81 clocks, took 77.5 s of CPU (0.96 s a clock): 14,791 time points, 3,909 of them rejected, 54,777 Newton iterations, with 70% of the time in device evaluation and 15% in factoring. A higher iteration limit (itl4 = 40) gave the same counts, so the rejections are truncation-error rejections. Over one level of 320 clocks at 0 FS at tt the loop took 239,569 iterations at trtol = 12, 180,361 at 20 and 123,970 at 40. Counting the decisions against the sign of o2 read just before the falling clock edge by more than 2 mV, trtol 12 and 20 gave none and 40 gave 53 (chgtol = 1e-14 at trtol 12 gave 71). Over 63 clocks at 0 FS, the DAC charge of a one and of a zero read 1.76232 and -1.74870 pC at trtol 12, 1.75894 and -1.74520 pC at 20, and 1.75865 and -1.74855 pC at a 50 ps step with the default trtol, so trtol 20 holds the charge of a full-scale step ((one - zero)/2) within 0.09% of the fine run where 12 held it within 0.11%. The loop benches now run at trtol = 20 (explore decks of one level of `loop_dc` with the extracted core, run by hand at tt with ngspice alone).
 - The late-decision deck in the model's benches. The model's two benches run `bench/late_decision.sp` at a 20 ps step (its `tstep`), the core's row at 10 ps. At 20 ps the trip points read 0.7400 and 0.4684 mV at tt and 0.9601 and 0.6863 mV at ss_cold, against 0.7368 and 0.4636 mV and 0.9568 and 0.6837 mV at 10 ps, and the margins for a one and a zero 1.4606 and 1.1115 ns at tt and 1.8142 and 1.6886 ns at ss_cold, against 1.4565 and 1.1084 ns and 1.8042 and 1.6849 ns. The run took 606 and 687 s of CPU against 1,051 and 1,082 s (`signoff sim signoff/core.toml late_decision --corner X --samples 0` with the step changed, extracted core alone, on a host running ten simulations and seven).
 
+
+**CI run after the changes.** `.ci/run` with an empty HOME on a clean clone of 9a5e803, with no other simulation on the host, took 4,402 s of wall time and 27,922 s of CPU (the shell's own and its waited-for children's user plus system time) and ended SIGNOFF PASS for both configurations. The modulator's rows took 3,624 s and its planted faults 744 s; the core's rows 2,710 s and its faults 902 s, beside them. The loop with the extracted core took 1.07 to 1.15 s of CPU a clock, the `model` bench 639 to 690 s a corner and `model_agreement` 1,593 to 1,635 s. `dc_error` reads 0.78, 1.56 and 1.56% FS at tt, ss_cold and ff_hot and the worst mismatch sample 2.34% FS, against 0.78, 0.78 and 1.56% FS and 1.56% FS in the last CI run, which had the chain and the switch rail before the present ones and trtol 12; each difference is one bit of 256. `make spectrum`'s deck, outside CI, now uses the same trtol of 20.
