@@ -319,3 +319,5 @@ The model takes the deck's settling time as the moment the window switches, and 
 
 
 **CI run after the changes.** `.ci/run` with an empty HOME on a clean clone of 9a5e803, with no other simulation on the host, took 4,402 s of wall time and 27,922 s of CPU (the shell's own and its waited-for children's user plus system time) and ended SIGNOFF PASS for both configurations. The modulator's rows took 3,624 s and its planted faults 744 s; the core's rows 2,710 s and its faults 902 s, beside them. The loop with the extracted core took 1.07 to 1.15 s of CPU a clock, the `model` bench 639 to 690 s a corner and `model_agreement` 1,593 to 1,635 s. `dc_error` reads 0.78, 1.56 and 1.56% FS at tt, ss_cold and ff_hot and the worst mismatch sample 2.34% FS, against 0.78, 0.78 and 1.56% FS and 1.56% FS in the last CI run, which had the chain and the switch rail before the present ones and trtol 12; each difference is one bit of 256. `make spectrum`'s deck, outside CI, now uses the same trtol of 20.
+
+**Loop cost against the first release.** One DC level of `loop_dc` at tt with 16 counted clocks (241 clocks in all, `signoff sim signoff/gyrerail.toml loop_dc --corner tt --samples 0 --at counted=16 -j 1`, two runs on eight cores) took 303 s of ngspice's analysis time on a checkout of 65e0432, whose decks print no process CPU (elapsed time, about equal to CPU at that load), and 220 s of process CPU on this revision: 1.26 against 0.91 s a clock. The loop has not grown slower since the first release; the 0.47 s a clock quoted for it earlier was not reproduced on this host.
