@@ -36,24 +36,22 @@ def printed(stdout):
 
 class BenchCpuTest(unittest.TestCase):
 
+    def assert_figures(self, case, ticks, cpu, wall, clocks):
+        got_cpu, got_wall, got_clocks = bench_cpu.read_figures(read_case(case), ticks)
+        self.assertAlmostEqual(got_cpu, cpu, places=9)
+        self.assertAlmostEqual(got_wall, wall, places=9)
+        self.assertEqual(got_clocks, clocks)
+
     def test_last_stat_line_counts(self):
         print("reading user plus system ticks and the elapsed time from the last stat line")
-        cpu, wall, clocks = bench_cpu.read_figures(read_case("known.log"), 100)
-        self.assertAlmostEqual(cpu, 620.23, places=9)
-        self.assertAlmostEqual(wall, 1000.0, places=9)
-        self.assertEqual(clocks, 819)
+        self.assert_figures("known.log", 100, 620.23, 1000.0, 819)
 
     def test_tick_rate_scales(self):
-        cpu, wall, _ = bench_cpu.read_figures(read_case("known.log"), 250)
-        self.assertAlmostEqual(cpu, 248.092, places=9)
-        self.assertAlmostEqual(wall, 2000.0 - 400.0, places=9)
+        self.assert_figures("known.log", 250, 248.092, 2000.0 - 400.0, 819)
 
     def test_stat_after_partial_line(self):
         print("reading a stat line printed after a partial line")
-        cpu, wall, clocks = bench_cpu.read_figures(read_case("glued.log"), 100)
-        self.assertAlmostEqual(cpu, 480.0, places=9)
-        self.assertAlmostEqual(wall, 500.0, places=9)
-        self.assertEqual(clocks, 960)
+        self.assert_figures("glued.log", 100, 480.0, 500.0, 960)
 
     def test_printed_figures(self):
         print("running the script on a known log")
