@@ -1,6 +1,5 @@
 Gyrerail bias loops, phase margin
 .include $ROOT/netlist/gyrerail.spice
-.include $ROOT/netlist/core.spice
 
 .param period=15.625n edge=0.1n clock_start=0.3u reset_clocks=24 converting_clocks=40 averaged_clocks=16
 .param release={clock_start + reset_clocks*period + period/2}
@@ -33,19 +32,9 @@ isw_drivers xdut.vsw 0 dc 0
 op
 ac dec 50 1k 1g
 
-* The amplifier's inverting input is the loop output itself, so the loop gain is H/(1-H) of the
-* closed-loop response H from the vref pin. This neglects the amplifier's common-mode gain.
-let master = v(xdut.xbias.feedback)/v(vref)
-let loop_master = master/(1 - master)
-let gain_master = mag(loop_master)
-let phase_master = 180/pi*cph(loop_master)
-meas ac unity_master when gain_master=1 fall=1
-meas ac phase_at_unity find phase_master at=unity_master
-let phase_margin_deg = 180 + phase_at_unity
-let unity_gain_mhz = unity_master/1e6
-let dc_gain_db = db(gain_master[0])
-
-* switch-driver rail regulator at its reset load, the same way through its sense divider
+* switch-driver rail regulator at its reset load
+* The rail amplifier's inverting input is the sense divider's tap, so the loop gain is H/(1-H) of the
+* closed-loop response H from the vref pin. Its unity gain lies far below its mirror pole.
 let rail = v(xdut.xbias.swsense)/v(vref)
 let loop_rail = rail/(1 - rail)
 let gain_rail = mag(loop_rail)
@@ -57,9 +46,23 @@ let reset_unity = unity_rail/1e6
 set reset_margin = "$&reset_margin"
 set reset_unity = "$&reset_unity"
 
-echo "phase_margin_deg = $&phase_margin_deg"
-echo "unity_gain_mhz = $&unity_gain_mhz"
-echo "dc_loop_gain_db = $&dc_gain_db"
+* master loop, broken at the amplifier's feedback input
+* The feedback pair drives the diode side of the PMOS mirror and the vref pair drives the master gate
+* directly, so only a break inside the loop carries the mirror's pole.
+alter @vref_source[acmag] = 0
+set loop_break = xdut.xbias
+.include $ROOT/bench/return_ratio.ctl
+if return_unity > 0 & return_phase_at_unity < 360
+  let phase_margin_deg = 180 + return_phase_at_unity
+  let unity_gain_mhz = return_unity/1e6
+  let dc_loop_gain_db = db(return_gain[0])
+  echo "phase_margin_deg = $&phase_margin_deg"
+  echo "unity_gain_mhz = $&unity_gain_mhz"
+  echo "dc_loop_gain_db = $&dc_loop_gain_db"
+else
+  echo "the master loop has no unity-gain crossing with rst high"
+end
+alter @vref_source[acmag] = 1
 
 * measure the drivers' load on vsw while the loop converts
 * The mean pass-device current over whole clocks while converting, less its mean in reset with the clock
@@ -129,18 +132,17 @@ end
 * under one name, so the row holds each.
 echo "repeating the master loop with rst low"
 alter vrst dc = 0
+alter @vref_source[acmag] = 0
 op
-ac dec 50 1k 1g
-let master = v(xdut.xbias.feedback)/v(vref)
-let loop_master = master/(1 - master)
-let gain_master = mag(loop_master)
-let phase_master = 180/pi*cph(loop_master)
-meas ac unity_master when gain_master=1 fall=1
-meas ac phase_at_unity find phase_master at=unity_master
-let phase_margin_deg = 180 + phase_at_unity
-let unity_gain_mhz = unity_master/1e6
-echo "phase_margin_deg = $&phase_margin_deg"
-echo "unity_gain_mhz = $&unity_gain_mhz"
+.include $ROOT/bench/return_ratio.ctl
+if return_unity > 0 & return_phase_at_unity < 360
+  let phase_margin_deg = 180 + return_phase_at_unity
+  let unity_gain_mhz = return_unity/1e6
+  echo "phase_margin_deg = $&phase_margin_deg"
+  echo "unity_gain_mhz = $&unity_gain_mhz"
+else
+  echo "the master loop has no unity-gain crossing with rst low"
+end
 rusage time
 shell cat /proc/$$/stat /proc/uptime
 .endc

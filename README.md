@@ -138,11 +138,11 @@ The ideal bitstream mean at a DC input Vin is Vin/0.3 V, where a one counts +1 a
 | `model/` | The real-number model (`gyrerail.sv`), its Verilator driver and `run_model.py`, the `model` and `model_agreement` benches |
 | `rtl/` | The sinc3 decimator, `sinc3_decimate64.sv` |
 | `flow/` | The decimator's OpenROAD flow script, configuration and constraints |
-| `bench/` | ngspice decks, one for each row and review check, the model's block decks in `bench/model/`, and the decimator's testbenches in `bench/decimator/` |
+| `bench/` | ngspice decks, one for each row and review check, `return_ratio.ctl` (the loop-gain measurement that `bias_loop` includes), the model's block decks in `bench/model/`, and the decimator's testbenches in `bench/decimator/` |
 | `signoff/` | The sign-off configurations (`gyrerail.toml`, `core.toml`), the specification's locked limits and the pending list |
 | `crossings/` | The corner crossings' configurations and `run_crossings.py`, which writes `doc/crossings.md` |
 | `spectrum/` | The configuration of `make spectrum` |
-| `tools/` | `bench_cpu.py` (ngspice's process CPU, elapsed time and CPU per clock from a bench log), `noise_table.py` (the noise bench's contributor table), `run_schematic.sh` (the loop on the core's schematic), `spectrum.py` (in-band SNDR), `loop_spectrum.py` and `spectrum_compare.py` (`make spectrum`), `results_table.py` (the results tables of this page and the datasheet) |
+| `tools/` | `bench_cpu.py` (ngspice's process CPU, elapsed time and CPU per clock from a bench log), `loop_break.py` (runs a deck on a copy of the netlist with a loop-gain probe at one device pin), `noise_table.py` (the noise bench's contributor table), `run_schematic.sh` (the loop on the core's schematic), `spectrum.py` (in-band SNDR), `loop_spectrum.py` and `spectrum_compare.py` (`make spectrum`), `results_table.py` (the results tables of this page and the datasheet) |
 | `tests/` | Tests of the project's own scripts, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/datasheet.md`, `doc/plots/` | The datasheet, its plots and `make_plots.py`, which made them |
 | `doc/design_review.rst` | The faults found in the plan, their fixes and the runs that cover them |

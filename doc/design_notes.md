@@ -30,7 +30,7 @@ Each entry records a design failure met while building Gyrerail, with its cause 
 
 **MOS capacitor with no model.** A 30 um by 30 um nfet_01v8 fails with "could not find a valid modelname" because the kit's bins end at L = 20 um.
 
-**Loop-gain probe inside a block.** A Middlebrook injection needs a source in series with the loop, and a deck cannot place one inside a subcircuit without editing the product. Each of these loops closes through its amplifier's own inverting input, so `bias_loop`, `cmfb1` and `cmfb2` take the loop gain as H/(1 - H) of the closed-loop response from vref or vcm. A break at the load gates with the loading kept agreed within 1 degree for CMFB1.
+**Loop-gain probe inside a block.** A Middlebrook injection needs a source in series with the loop, and a deck cannot place one inside a subcircuit without editing the product. `cmfb1` and `cmfb2` take the loop gain as H/(1 - H) of the closed-loop response from vcm, because their sense pairs weigh vcm and the output common mode alike. A break at the load gates with the loading kept agreed within 1 degree for CMFB1. The bias block's reference amplifier is not symmetric in that way, so `bias_loop` breaks the master loop in a copy of the netlist (see Bias and references).
 
 ## Front end
 
