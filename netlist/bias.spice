@@ -15,8 +15,8 @@ Xmref_a pgate vref sdega vss sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as=6.9
 Xmref_b mref_load feedback sdegb vss sky130_fd_pr__nfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches Xmref_a
 XRref_dega sdega sref vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ 7.5 kOhm unit, cuts gm by about a quarter
 XRref_degb sdegb sref vss sky130_fd_pr__res_high_po w=1.41 l=31.33 $ matches XRref_dega
-Xpref_load mref_load mref_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long, low offset and flicker noise
-Xpref_out pgate mref_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches Xpref_load
+Xpref_load mref_load mref_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror pole about five times the master loop's unity gain at ff, 1.98 V, -40 C
+Xpref_out pgate mref_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches Xpref_load
 
 * master current vref/Rb
 * Every PMOS of this mirror is one 20 uA cell or a multiple of it: 20/2 LVT above a 7.5 kOhm unit (0.15 V),
