@@ -74,13 +74,26 @@ class ResultsTableTest(unittest.TestCase):
             rows = [{"name": "error", "figure": "loop.error_pct", "max": 4.5},
                     {"name": "error_mismatch", "figure": "loop.error_pct", "max": 4.5, "samples": 2}]
             values = results_table.read_runs(folder, rows)
-            self.assertEqual(sorted(values["error"]), [("ff_hot", 1.0, "schematic"), ("tt", 0.5, "schematic")])
+            self.assertEqual(sorted(values["error"]), [("ff_hot", 0.25, "schematic"), ("ff_hot", 1.0, "schematic"),
+                                                       ("tt", 0.5, "schematic")])
             self.assertEqual(sorted(where for where, _, _ in values["error_mismatch"]),
                              ["tt sample 1", "tt sample 2"])
             with open(os.path.join(folder, "spec", "loop", "tt", "run.log"), "w") as handle:
                 handle.write("error_pct = abc\n")
             with self.assertRaises(ValueError):
                 results_table.read_runs(folder, rows)
+
+    def test_two_figures_in_one_log(self):
+        print("keeping the worse of two figures that one run printed, in both orders")
+        for logs in ("margin_deg = 63.9\nmargin_deg = 78.9\n", "margin_deg = 78.9\nmargin_deg = 63.9\n"):
+            with tempfile.TemporaryDirectory() as folder:
+                os.makedirs(os.path.join(folder, "spec", "ac", "tt"))
+                with open(os.path.join(folder, "spec", "ac", "tt", "run.log"), "w") as handle:
+                    handle.write(logs)
+                values = results_table.read_runs(folder, self.rows[1:2])
+                self.assertIn("| 63.9 | - | - |", results_table.table(self.rows[1:2], values))
+                keys = results_table.key_table(self.rows, values, [("margin", "Margin")])
+                self.assertIn("| Margin | 63.9 | 63.9 | 78.9 |", keys)
 
     def test_key_table(self):
         print("giving the least, typical and greatest figure of a chosen row")

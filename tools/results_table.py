@@ -54,7 +54,8 @@ def netlist_of(folder):
 
 
 def read_runs(base, rows):
-    """Return {row: [(where, value, source)]} from the logs of the finished runs under base/spec/."""
+    """Return {row: [(where, value, source)]} from the logs of the finished runs under base/spec/, with
+    every figure that a run printed under the row's name, because signoff judges each of them."""
     values = {}
     for row in rows:
         bench, name = row["figure"].split(".", 1)
@@ -73,12 +74,11 @@ def read_runs(base, rows):
                 if os.path.exists(os.path.join(folder, log)):
                     with open(os.path.join(folder, log), encoding="utf-8", errors="replace") as handle:
                         text += handle.read()
-            found = pattern.findall(text)
-            if found:
+            for word in pattern.findall(text):
                 try:
-                    value = float(found[-1])
+                    value = float(word)
                 except ValueError:
-                    raise ValueError(f"{folder}: '{found[-1]}' of {name} is not a number") from None
+                    raise ValueError(f"{folder}: '{word}' of {name} is not a number") from None
                 values.setdefault(row["name"], []).append((where, value, netlist_of(folder)))
     return values
 

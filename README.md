@@ -117,10 +117,10 @@ and you run the project's own tests followed by the whole sign-off with
 | Port | Direction | Function |
 |---|---|---|
 | `inp`, `inn` | in | Differential input, 0.9 V common mode, ±0.3 V full scale |
-| `clk` | in | 64 MHz clock, full swing |
+| `clk` | in | 64 MHz clock, full swing, with a 50% duty cycle as in the benches. Each DAC pulse lasts as long as the clock is low, so full scale is proportional to the clock's low time. Every figure is for a clock with no jitter, and jitter on either edge adds to the in-band noise |
 | `rst` | in | Active high. Shorts both integrators, clears the flip-flop, holds the DAC split and the switch drivers still, and precharges the DAC's gate filter. Hold it high for 1.5 us after the supply ramp |
 | `vref` | in | 0.9 V reference, high impedance |
-| `q` | out | Bitstream, full-swing CMOS, changes shortly after the falling clock edge; 1 means a positive input |
+| `q` | out | Bitstream, full-swing CMOS, changes shortly after the falling clock edge, and 1 means a positive input. `q` also drives the core's DAC logic, so a load on it slows the decision that the DAC uses. Every figure holds with 20 fF on `q`, as in the benches, and a longer route or a pad needs a buffer |
 | `vdd`, `vss` | supply | 1.62 V to 1.98 V |
 
 The ideal bitstream mean at a DC input Vin is Vin/0.3 V, where a one counts +1 and a zero -1. Inside, `rst` also reaches the bias block, which adds the precharge copies of the DAC reference while it is high, and the core.

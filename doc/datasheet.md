@@ -45,10 +45,10 @@ SQNR, the model's figure with its noise off, reads 69.7, 69.0 and 68.6 dB at tt,
 | Pin | Direction | Function |
 |---|---|---|
 | `inp`, `inn` | in | Differential input, 0.9 V common mode, ±0.3 V full scale, from up to 1 kΩ differential |
-| `clk` | in | 64 MHz clock, full swing, 0.1 ns edges in the benches |
+| `clk` | in | 64 MHz clock, full swing, with a 50% duty cycle and 0.1 ns edges as in the benches. Each DAC pulse lasts as long as the clock is low, so full scale is proportional to the clock's low time. Every figure is for a clock with no jitter, and jitter on either edge adds to the in-band noise |
 | `rst` | in | Active high. Shorts both integrators, clears the flip-flop, holds the DAC split and precharges the DAC's gate filter |
 | `vref` | in | 0.9 V reference, high impedance (the benches drive it through 5 kΩ) |
-| `q` | out | Bitstream, full-swing CMOS, changes shortly after the falling clock edge; 1 means a positive input |
+| `q` | out | Bitstream, full-swing CMOS, changes shortly after the falling clock edge, and 1 means a positive input. `q` also drives the core's DAC logic, so a load on it slows the decision that the DAC uses. Every figure holds with 20 fF on `q`, as in the benches, and a longer route or a pad needs a buffer |
 | `vdd`, `vss` | supply | 1.62 V to 1.98 V |
 
 ### Decimator (`sinc3_decimate64`)
