@@ -303,3 +303,21 @@ Before it was built, the chain (LVT latch pairs and decision inverters, a clocke
      - Minor
      - The decision under test comes one period earlier and the settling points are four a direction, about 60 transients of 40 ns.
      - ``bench_cpu.py`` on ``late_decision``.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 31
+     - ``bias_loop`` read the master loop through the vref pin, without the mirror's pole, so 46.5 degrees at ff, 1.98 V, -40 C read as 54.7.
+     - Moderate
+     - Return ratio at the gate of Xmref_b, mirror 4/2.
+     - ``bias_loop``, both margin rows.

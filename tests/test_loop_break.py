@@ -9,7 +9,9 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
+sys.path.insert(0, os.path.join(ROOT, "tests"))
 import loop_break  # noqa: E402
+from test_bench_cpu import printed  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "loop_break")
 NETLIST = os.path.join(CASES, "netlist.spice")
@@ -40,14 +42,6 @@ def run_tool(deck, cell="loop", device="xfirst", pin="1", environment=True):
         return subprocess.run([sys.executable, os.path.join(ROOT, "tools", "loop_break.py"),
                                os.path.join(CASES, deck), cell, device, pin],
                               capture_output=True, text=True, check=False, env=env)
-
-
-def printed(stdout):
-    figures = {}
-    for line in stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return figures
 
 
 def read_netlist():
