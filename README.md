@@ -88,7 +88,7 @@ The core is 196 by 295 um (57,883 um²), drawn by `layout/core.py`. signoff's DR
 
 ### Corner crossings
 
-`make crossings` runs each block's shortest bench at ss 1.62 V 125 C, ff 1.62 V 125 C, ff 1.98 V -40 C and each process with the opposite passive corner, outside CI, and the loop and the model at ff 1.98 V -40 C and ss 1.62 V 125 C, where Rz C2/T is furthest from nominal; `doc/crossings.md` holds the table of the last run (extracted core, on the quantizer chain before the present one; it has not been rerun since). Two of 127 rows miss there, `startup` at ss_hot (2.50 us) and the core's charge share at ss_hot (0.9745), and both stand in `signoff/pending`. On the quantizer chain before the present one the model read 66.15 dB of SNDR at ff_cold and 66.93 dB at ss_hot, where Rz C2/T is 1.30 and 2.33. The model's two runs there were made with `signoff sim crossings/gyrerail.toml model --corner ff_cold --samples 0 -j 1` (and `ss_hot`), and the page was rebuilt from their logs and those of the last run with `--reuse`.
+`make crossings` runs each block's shortest bench at ss 1.62 V 125 C, ff 1.62 V 125 C, ff 1.98 V -40 C and each process with the opposite passive corner, outside CI, and the loop and the model at ff 1.98 V -40 C and ss 1.62 V 125 C, where Rz C2/T is furthest from nominal. `doc/crossings.md` holds the table of its last run, `python3 crossings/run_crossings.py --cores 2 --jobs 4` on commit db106a5 (extracted core), whose circuits and benches are this revision's. Two of 127 rows miss there, `startup` at ss_hot (2.52 us) and the core's charge share at ss_hot (0.9725), and both stand in `signoff/pending`. The bias block's master loop has its least margin at ff_cold, 54.2 degrees. The model reads 64.87 dB of SNDR (66.13 dB of SQNR) at ff_cold and 67.48 dB (69.15 dB) at ss_hot, where Rz C2/T is 1.30 and 2.33.
 
 ### Transistor spectrum
 

@@ -36,7 +36,7 @@ The feedback path does not depend on how long the quantizer takes to decide. A S
 
 Min and Max are the least and greatest figures over the three CI corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, high R and C; ff_hot: ff, 1.98 V, 125 C, low R and C), Typ is the tt figure, and the noise row takes each corner at 125 C. Every figure comes from one CI run, `.ci/run` with an empty HOME on a clean clone of commit 9a5e803 with no other simulation on the host, which holds this revision's circuits, benches, model and logic, read from the logs of its finished runs with `python3 tools/results_table.py signoff/gyrerail.toml build/signoff/gyrerail --runs --keys ...`. The Source column says what each figure was simulated on: the model (with parameters from that corner's block runs, which use the extracted core), the extracted core (with the other blocks as schematics), the schematics alone, the RTL, or the routed decimator.
 
-SQNR, the model's figure with its noise off, reads 69.7, 69.0 and 68.6 dB at tt, ss_cold and ff_hot, so the loop's own noise shaping leaves room for the front end's noise at every corner. At the crossings outside CI where Rz C2/T is furthest from nominal, on the quantizer chain before the present one, the model read 66.2 dB of SNDR (66.6 dB of SQNR) at ff, 1.98 V, -40 C with low R and C, where Rz C2/T is 1.30, and 66.9 dB (69.2 dB) at ss, 1.62 V, 125 C with high R and C, where it is 2.33 (`doc/crossings.md`).
+SQNR, the model's figure with its noise off, reads 69.7, 69.0 and 68.6 dB at tt, ss_cold and ff_hot, so the loop's own noise shaping leaves room for the front end's noise at every corner. At the crossings outside CI where Rz C2/T is furthest from nominal, the model reads 64.9 dB of SNDR (66.1 dB of SQNR) at ff, 1.98 V, -40 C with low R and C, where Rz C2/T is 1.30, and 67.5 dB (69.2 dB) at ss, 1.62 V, 125 C with high R and C, where it is 2.33 (`doc/crossings.md`, last `make crossings` run).
 
 ## Pins
 
@@ -131,7 +131,7 @@ The `model` bench at each corner also prints the parameters that it took from it
 
 ## Limitations
 
-- At ss, 1.62 V, 125 C with high R and C, a crossing outside CI, the integrators' common modes settle in 2.50 µs and the core's charge share reads 0.9745 (`doc/crossings.md`, run on the quantizer chain before the present one).
+- At ss, 1.62 V, 125 C with high R and C, a crossing outside CI, the integrators' common modes settle in 2.52 µs and the core's charge share reads 0.9725 (`doc/crossings.md`, last `make crossings` run).
 - The model's SNDR does not meet the 68 dB stretch figure at any corner: 67.6 dB at tt, where it is judged. The trip points that the model now takes at `q` differ by 0.27 mV between a one after a zero and a zero after a one, where one latch offset stood before.
 - Noise figures are estimates from `.noise` of the DAC held split and steered, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's noise is a seeded sequence shaped to those spectra.
 - The model holds no latch noise and no clamping of the integrator states beyond the ends of its transfer tables. The charge of a zero after a zero is taken to carry the same error as a one after a one.
