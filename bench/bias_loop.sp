@@ -60,7 +60,7 @@ if return_unity > 0 & return_phase_at_unity < 360
   echo "unity_gain_mhz = $&unity_gain_mhz"
   echo "dc_loop_gain_db = $&dc_loop_gain_db"
 else
-  echo "the master loop has no unity-gain crossing with rst high"
+  echo "error: the master loop has no unity-gain crossing with rst high"
 end
 alter @vref_source[acmag] = 1
 
@@ -141,7 +141,7 @@ if return_unity > 0 & return_phase_at_unity < 360
   echo "phase_margin_deg = $&phase_margin_deg"
   echo "unity_gain_mhz = $&unity_gain_mhz"
 else
-  echo "the master loop has no unity-gain crossing with rst low"
+  echo "error: the master loop has no unity-gain crossing with rst low"
 end
 rusage time
 shell cat /proc/$$/stat /proc/uptime

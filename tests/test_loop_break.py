@@ -29,7 +29,7 @@ def known_loop():
     return 180 + np.degrees(np.angle(loop[index])), frequency[index] / 1e6, 20 * np.log10(abs(loop[0]))
 
 
-def run_tool(deck, cell="loop", device="xfirst", pin="1", environment=True):
+def run_tool(deck, cell="loop", device="xfirst", pin="1", environment=True, netlist=NETLIST):
     with tempfile.TemporaryDirectory() as folder:
         header = os.path.join(folder, "header.spice")
         with open(header, "w", encoding="utf-8") as handle:
@@ -38,7 +38,7 @@ def run_tool(deck, cell="loop", device="xfirst", pin="1", environment=True):
         for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
             env.pop(key, None)
         if environment:
-            env.update(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=NETLIST, SIGNOFF_DIR=folder)
+            env.update(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=folder)
         return subprocess.run([sys.executable, os.path.join(ROOT, "tools", "loop_break.py"),
                                os.path.join(CASES, deck), cell, device, pin],
                               capture_output=True, text=True, check=False, env=env)
@@ -123,9 +123,10 @@ class ReturnRatioTest(unittest.TestCase):
         self.assertAlmostEqual(figures["unity_gain_mhz"], unity, delta=unity * 0.002)
 
     def test_failures_exit_nonzero(self):
-        print("running with no environment, a missing device and a deck with no figure")
+        print("running with no environment, a missing device, a deck with no figure and a loop with no crossing")
         for result in (run_tool("loop.sp", environment=False), run_tool("loop.sp", device="xthird"),
-                       run_tool("no_figure.sp"), run_tool("missing.sp")):
+                       run_tool("no_figure.sp"), run_tool("missing.sp"),
+                       run_tool("loop.sp", netlist=os.path.join(CASES, "weak_netlist.spice"))):
             self.assertNotEqual(result.returncode, 0)
             self.assertEqual(printed(result.stdout), {})
 

@@ -13,7 +13,7 @@ if return_unity > 0 & return_phase_at_unity < 360
   echo "unity_gain_mhz = $&unity_gain_mhz"
   echo "dc_loop_gain_db = $&dc_loop_gain_db"
 else
-  echo "no unity-gain crossing"
+  echo "error: the loop has no unity-gain crossing"
 end
 * run long enough for the process stat to count CPU ticks
 tran 1n 20u
