@@ -93,7 +93,7 @@ class ResultsTableTest(unittest.TestCase):
                 values = results_table.read_runs(folder, self.rows[1:2])
                 self.assertIn("| 63.9 | - | - |", results_table.table(self.rows[1:2], values))
                 keys = results_table.key_table(self.rows, values, [("margin", "Margin")])
-                self.assertIn("| Margin | 63.9 | 63.9 | 78.9 |", keys)
+                self.assertIn("| Margin | 63.9 | 63.9 | 63.9 |", keys)
 
     def test_key_table(self):
         print("giving the least, typical and greatest figure of a chosen row")
@@ -110,7 +110,10 @@ class ResultsTableTest(unittest.TestCase):
             text = results_table.table(self.rows[1:2], {"margin": pair})
             self.assertIn("| 60.5 | - | - |", text)
             keys = results_table.key_table(self.rows, {"margin": pair}, [("margin", "Margin")])
-            self.assertIn("| Margin | 60.5 | 60.5 | 69.7 |", keys)
+            self.assertIn("| Margin | 60.5 | 60.5 | 60.5 |", keys)
+            corners = pair + [("ff_hot", 71.8, "layout"), ("ff_hot", 61.8, "layout")]
+            keys = results_table.key_table(self.rows, {"margin": corners}, [("margin", "Margin")])
+            self.assertIn("| Margin | 60.5 | 60.5 | 61.8 |", keys)
 
 
 if __name__ == "__main__":

@@ -146,7 +146,8 @@ def table(rows, values):
 
 
 def key_table(rows, values, names):
-    """Return a datasheet table of chosen rows: least, typical (tt) and greatest figure over every run."""
+    """Return a datasheet table of chosen rows: the least, typical (tt) and greatest of the row's figures over
+    every run, where a run's figure is the worst that it printed, as the row judges it."""
     by_name = {row["name"]: row for row in rows}
     lines = ["| Parameter | Min | Typ | Max | Unit | Limit | Source |", "|---|---|---|---|---|---|---|"]
     for name, label in names:
@@ -156,9 +157,11 @@ def key_table(rows, values, names):
         entries = values.get(name, [])
         if not entries:
             raise ValueError(f"row {name} has no figure")
-        figures = [value for _, value, _ in entries]
-        typical = [value for where, value, _ in entries if where.split(" ")[0] == "tt" and " sample " not in where]
-        cells = [number(min(figures)), number(worst(row, typical)) if typical else "-", number(max(figures))]
+        places = sorted({where for where, _, _ in entries})
+        figures = {place: worst(row, [value for where, value, _ in entries if where == place]) for place in places}
+        typical = [figure for place, figure in figures.items() if place.split(" ")[0] == "tt" and " sample " not in place]
+        cells = [number(min(figures.values())), number(worst(row, typical)) if typical else "-",
+                 number(max(figures.values()))]
         lines.append(f"| {label} | {' | '.join(cells)} | {row.get('unit', '')} | {limit_text(row)} "
                      f"| {source_of(row, entries)} |")
     return "\n".join(lines)
