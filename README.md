@@ -22,7 +22,7 @@ The transconductor and the DAC sum their currents on the first integrator's capa
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` with an empty HOME on a clean clone of commit 9a5e803, with no other simulation on the host, which holds this revision's circuits, benches, model and logic; the commits after it change comments, documents and `make spectrum`'s integration setting only. The clone had no lock beside it, so signoff's lock comparison read N/A in that run. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 125 C, low R and C); `noise` runs each corner at 125 C, and the mismatch samples run at tt. The Source column says what each figure was simulated on: extracted (the drawn core's extraction, the other blocks as schematics), schematic, model (the real-number model with parameters from its own block runs at that corner), RTL (the decimator in Verilator and Icarus) or routed (the decimator after OpenROAD). The tables were made by `tools/results_table.py` from the logs of the runs of the modulator's configuration (`--runs`, so that the Source column can tell the drawn core's extraction from a schematic) and from `spec/values.csv` of the core's configuration.
+Every figure below comes from one CI run, `.ci/run` with an empty HOME on a clean clone of commit 7939d7c, with no other simulation on the host, which holds this revision's circuits, benches, model and logic. The commits after it change documents, `tools/results_table.py`'s datasheet table and its test only. The clone had no lock beside it, so signoff's lock comparison read N/A in that run, and `signoff lock` in the project read LOCK PASS. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 125 C, low R and C); `noise` runs each corner at 125 C, and the mismatch samples run at tt. The Source column says what each figure was simulated on: extracted (the drawn core's extraction, the other blocks as schematics), schematic, model (the real-number model with parameters from its own block runs at that corner), RTL (the decimator in Verilator and Icarus) or routed (the decimator after OpenROAD). The tables were made by `tools/results_table.py` from the logs of the runs of the modulator's configuration (`--runs`, so that the Source column can tell the drawn core's extraction from a schematic) and from `spec/values.csv` of the core's configuration.
 
 ### The modulator (`signoff/gyrerail.toml`)
 
@@ -31,17 +31,17 @@ Every figure below comes from one CI run, `.ci/run` with an empty HOME on a clea
 | `dc_error_schematic` | ≤ 2.0 % FS | 0.781 | - | - | - | schematic |
 | `dc_error` | ≤ 4.5 % FS | 0.781 | 1.56 | 1.56 | - | extracted |
 | `dc_error_mismatch` | ≤ 4.5 % FS | - | - | - | worst 2.34 of 6 mismatch samples | extracted |
-| `dac_charge` | ≤ 0.5 % | 0.000127 | 0.000616 | 4.13e-05 | - | extracted |
+| `dac_charge` | ≤ 0.5 % | 0.000128 | 0.000616 | 4.14e-05 | - | extracted |
 | `power` | ≤ 2.0 mW | 1.97 | - | - | - | extracted |
 | `cmfb1_phase_margin` | ≥ 50 deg | 64.6 | 66.9 | 60.7 | - | schematic |
 | `cmfb2_phase_margin` | ≥ 50 deg | 91.5 | 95.8 | 87.6 | - | extracted |
-| `bias_phase_margin` | ≥ 50 deg | 60.5 | 62.6 | 60.3 | - | extracted |
-| `startup` | ≤ 2.0 us | 1.72 | 1.8 | 1.45 | - | extracted |
-| `input_noise` | ≤ 35 uV | - | - | - | 28.6 at ff_hot temp=125; 31.2 at ss_cold temp=125; 30.1 at tt temp=125 | schematic |
-| `model_sndr` | ≥ 64 dB | 67.6 | 67.9 | 66.8 | - | model |
+| `bias_phase_margin` | ≥ 50 deg | 60.8 | 61.4 | 61.8 | - | extracted |
+| `startup` | ≤ 2.0 us | 1.73 | 1.81 | 1.48 | - | extracted |
+| `input_noise` | ≤ 35 uV | - | - | - | 28.7 at ff_hot temp=125; 31.3 at ss_cold temp=125; 30.1 at tt temp=125 | schematic |
+| `model_sndr` | ≥ 64 dB | 67.5 | 68.6 | 66.8 | - | model |
 | `model_dc_agreement` | ≤ 1.5 % FS | 0.781 | - | - | - | extracted |
-| `model_sndr_typical` (stretch) | ≥ 68 dB | 67.6 | - | - | - | model |
-| `model_dc_agreement_corners` (stretch) | ≤ 1.5 % FS | 0.781 | 0.781 | 0 | - | extracted |
+| `model_sndr_typical` (stretch) | ≥ 68 dB | 67.5 | - | - | - | model |
+| `model_dc_agreement_corners` (stretch) | ≤ 1.5 % FS | 0.781 | 0.781 | 0.781 | - | extracted |
 | `decimator_failures` | ≤ 0 | 0 | - | - | - | RTL |
 | `decimator_unknown_outputs` | ≤ 0 | 0 | - | - | - | RTL |
 | `decimator_route_violations` | ≤ 0 | 0 | - | - | - | routed |
@@ -49,28 +49,28 @@ Every figure below comes from one CI run, `.ci/run` with an empty HOME on a clea
 | `decimator_hold_slack_slow` | ≥ 0 ns | 0.827 | - | - | - | routed |
 | `decimator_setup_slack_fast` | ≥ 0 ns | 5.48 | - | - | - | routed |
 | `decimator_hold_slack_fast` | ≥ 0 ns | 0.228 | - | - | - | routed |
-| `full_scale_typical` | ≥ -1.0 and ≤ 1.0 % | 0.579 | - | - | - | extracted |
+| `full_scale_typical` | ≥ -1.0 and ≤ 1.0 % | 0.51 | - | - | - | extracted |
 | `input_gm_flatness` | ≤ 1.0 % | 0.121 | 0.145 | 0.269 | - | schematic |
 | `input_headroom` | ≥ 0.03 V | 0.101 | 0.116 | 0.0735 | - | schematic |
 | `tail_headroom` | ≥ 0.15 V | 0.294 | 0.228 | 0.375 | - | schematic |
 | `tail_saturation` | ≥ 0.03 V | 0.121 | 0.0721 | 0.178 | - | schematic |
 | `input_hd3` | ≤ -75 dBc | -82.7 | -90.3 | -76.9 | - | schematic |
-| `integrator1_leakage` | ≥ 100 | 903 | 685 | 818 | - | schematic |
-| `switch_rail_phase_margin` | ≥ 50 deg | 78.9 | 82.1 | 75.8 | - | extracted |
+| `integrator1_leakage` | ≥ 100 | 905 | 689 | 820 | - | schematic |
+| `switch_rail_phase_margin` | ≥ 50 deg | 63.9 | 69.9 | 59.5 | - | extracted |
 | `startup_reached` | ≥ 1 | 1 | 1 | 1 | - | extracted |
-| `startup_dac_current` | ≤ 2.0 us | 0.75 | 1.02 | 0.563 | - | extracted |
+| `startup_dac_current` | ≤ 2.0 us | 0.766 | 1.03 | 0.672 | - | extracted |
 | `window_margin` | ≥ 0.3 ns | 1.69 | 2.51 | 1.32 | - | extracted |
-| `o1_swing` | ≤ 120 mV | 56.7 | 37.1 | 80.4 | - | extracted |
-| `load_headroom` | ≥ 0.05 V | 0.359 | 0.223 | 0.5 | - | extracted |
+| `o1_swing` | ≤ 120 mV | 58.9 | 39.6 | 79.4 | - | extracted |
+| `load_headroom` | ≥ 0.05 V | 0.357 | 0.221 | 0.502 | - | extracted |
 | `integrator2_zero_pole` | ≤ 0.03 | 0.0206 | 0.0239 | 0.0179 | - | extracted |
 | `integrator2_leakage` | ≥ 50 | 423 | 394 | 412 | - | extracted |
-| `switch_rail_excursion` | ≤ 16 mV | 6.56 | 6.3 | 7.1 | - | extracted |
-| `bias_phase_margin_cold` | ≥ 50 deg | - | - | - | 54.7 at ff_hot temp=-40 | extracted |
-| `o1_swing_cold` | ≤ 120 mV | - | - | - | 112 at ff_hot temp=-40 | extracted |
+| `switch_rail_excursion` | ≤ 16 mV | 6.56 | 6.29 | 7.09 | - | extracted |
+| `bias_phase_margin_cold` | ≥ 50 deg | - | - | - | 54.2 at ff_hot temp=-40 | extracted |
+| `o1_swing_cold` | ≤ 120 mV | - | - | - | 95.8 at ff_hot temp=-40 | extracted |
 
-Every row is met, and both configurations end SIGNOFF PASS with both planted faults of each caught. The quantizer chain settles every decision at `q` before the DAC window opens at every corner, so the switch rail's excursion at ss_cold now reads 6.3 mV (34.7 mV on the chain before). The stretch row `model_sndr_typical` reads 67.6 dB at tt against its 68 dB, and is printed only: the model now takes the chain's two trip points at `q`, for a one after a zero and a zero after a one, in place of one latch offset (see the design notes). The model's rows take their parameters from the `model` and `model_agreement` benches' own block runs at each corner, which simulate the extracted core, and the agreement rows compare the model with the transistor loop with the extracted core over the same 256 clocks from reset. With its noise off the model reads 69.7, 69.0 and 68.6 dB of SQNR at tt, ss_cold and ff_hot.
+Every row is met, and both configurations end SIGNOFF PASS with both planted faults of each caught. Where a bench prints a row's figure more than once at a corner, the table gives the worse one: the master loop's margin with rst low, and the switch rail's at its reset load. The quantizer chain settles every decision at `q` before the DAC window opens at every corner, so the switch rail's excursion at ss_cold now reads 6.3 mV (34.7 mV on the chain before). The stretch row `model_sndr_typical` reads 67.5 dB at tt against its 68 dB, and is printed only: the model now takes the chain's two trip points at `q`, for a one after a zero and a zero after a one, in place of one latch offset (see the design notes). The model's rows take their parameters from the `model` and `model_agreement` benches' own block runs at each corner, which simulate the extracted core, and the agreement rows compare the model with the transistor loop with the extracted core over the same 256 clocks from reset. With its noise off the model reads 69.0, 70.2 and 68.6 dB of SQNR at tt, ss_cold and ff_hot.
 
-The decks that signoff runs print ngspice's own process CPU (`cpu_s`, user plus system, read from `/proc` by the deck before it ends) and its elapsed time (`wall_s`), and the loop benches also print `cpu_s_per_clock`; the model benches print the CPU of their block runs, of the model and of their transistor loop. CI prints these at the end of its log, beside the run's wall time and the CPU of the whole run. In the CI run above the loop with the extracted core took 1.07 to 1.15 s of CPU a clock and the schematic loop 0.61 s, with eight to ten runs on eight cores; the `model` bench took 639 to 690 s of CPU a corner and `model_agreement` 1,593 to 1,635 s, of which its transistor loop took 881 to 963 s. The whole run took 4,402 s of wall time and 27,922 s of CPU on eight cores: 3,624 s for the modulator's rows and 744 s for its planted faults, beside 2,710 s and 902 s for the core's. That is within the 7,200 s that CI is given but not the 30 minutes that it aims at, and stands in `signoff/pending` as `ci_wall_time`.
+The decks that signoff runs print ngspice's own process CPU (`cpu_s`, user plus system, read from `/proc` by the deck before it ends) and its elapsed time (`wall_s`), and the loop benches also print `cpu_s_per_clock`; the model benches print the CPU of their block runs, of the model and of their transistor loop. CI prints these at the end of its log, beside the run's wall time and the CPU of the whole run. In the CI run above the loop with the extracted core took 1.31 to 1.57 s of CPU a clock and the schematic loop 0.85 s, with eight to ten runs on eight cores; the `model` bench took 835 to 888 s of CPU a corner and `model_agreement` 2,060 to 2,096 s, of which its transistor loop took 1,158 to 1,261 s. The whole run took 5,558 s of wall time and 36,616 s of CPU on eight cores: 4,737 s for the modulator's rows and 786 s for its planted faults, beside 3,754 s and 1,171 s for the core's. These are 22 to 39% above the figures of the CI run of 9a5e803 for every bench, the core's own among them. The change of the bias mirror does not account for it: `startup` at tt took 244 s of CPU with the old mirror and 227 s with the new one, run side by side on this host. The run is within the 7,200 s that CI is given but not the 30 minutes that it aims at, and stands in `signoff/pending` as `ci_wall_time`.
 
 ### The drawn core alone (`signoff/core.toml`)
 
@@ -78,13 +78,13 @@ The core is 196 by 295 um (57,883 um²), drawn by `layout/core.py`. signoff's DR
 
 | Row | Limit | tt | ss_cold | ff_hot | Other | Source |
 |---|---|---|---|---|---|---|
-| `core_dac_charge` | ≤ 0.5 % | 0.000127 | 0.000616 | 4.13e-05 | - | extracted |
+| `core_dac_charge` | ≤ 0.5 % | 0.000128 | 0.000616 | 4.14e-05 | - | extracted |
 | `core_window_margin` | ≥ 0.3 ns | 1.69 | 2.51 | 1.32 | - | extracted |
-| `core_delta` | ≥ 0.1 and ≤ 1.25 ns | 0.351 | 0.325 | 0.388 | - | extracted |
-| `core_one_after_one` | ≥ -0.5 and ≤ 0.5 % | -0.0409 | 0.0042 | -0.0795 | - | extracted |
+| `core_delta` | ≥ 0.1 and ≤ 1.25 ns | 0.35 | 0.325 | 0.388 | - | extracted |
+| `core_one_after_one` | ≥ -0.5 and ≤ 0.5 % | -0.0412 | 0.00394 | -0.08 | - | extracted |
 | `core_charge_share` | ≥ 0.975 and ≤ 1.025 | 0.99 | 0.991 | 0.989 | - | extracted |
 | `core_late_decision` | ≥ 0.3 ns | 1.11 | 1.68 | 0.868 | - | extracted |
-| `core_late_charge` | ≤ 0.5 % | 0.000396 | 0.0866 | 0.000827 | - | extracted |
+| `core_late_charge` | ≤ 0.5 % | 0.000681 | 0.0867 | 0.000517 | - | extracted |
 
 ### Corner crossings
 

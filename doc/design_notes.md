@@ -72,7 +72,7 @@ The first crossings run (`python3 crossings/run_crossings.py --schematic`, on th
 
 **Master loop margin read through the vref pin.** `bias_loop` took the master loop's gain as H/(1 - H) of the response from the vref pin to `feedback`, which holds only where the amplifier's output follows the difference of its inputs alone. The vref pair drives the master gate directly, while the feedback pair drives the diode side of the PMOS mirror (then 8/4 LVT), so the formula lost the mirror's pole and read 7 to 8 degrees high at every corner. Broken at the gate of Xmref_b and measured by return ratio, the loop had 53.6, 55.3 and 53.9 degrees at tt, ss_cold and ff_hot with rst low, and 46.5 degrees (unity gain at 6.6 MHz) at ff, 1.98 V, -40 C, low R and C, where the formula read 54.7 (`signoff sim signoff/gyrerail.toml bias_loop --corner X`, extracted core). The mirror devices are now 4/2, the same W/L with a quarter of the gate area, which moves the mirror pole (gm over the gate and junction capacitance at the operating point) from about 11 MHz to about 35 MHz at that crossing. The same runs then read 60.8, 61.4 and 61.8 degrees, and 54.2 degrees at 7.1 MHz at ff, 1.98 V, -40 C. Copies of the deck's AC analyses alone read 58.1 degrees at ff, 1.62 V, -40 C, 57.7 at ss, 1.98 V, -40 C and 58.3 at ss, 1.62 V, -40 C with low R and C, against 50.6, 51.3 and 51.4 before. This first attempt was kept.
 
-The smaller mirror adds 0.1 uV of input noise at ss_cold (31.19 to 31.29 uV, `noise` at 125 C, schematic) and moves full scale from 0.579% to 0.510% at tt (`full_scale`, extracted core). The master gate now settles sooner after the supply ramp, which ends the bias currents' start-up overdrive sooner, and that overdrive is what charges the DAC's gate filter fastest. The DAC current therefore reaches its band later, at 0.766, 1.032 and 0.672 us at tt, ss_cold and ff_hot against 0.751, 1.02 and 0.563 us, and at 1.079 us against 1.047 us at ss, 1.62 V, 125 C, high R and C. Start-up as a whole reads 1.735, 1.813 and 1.485 us against 1.719, 1.80 and 1.454 us, and 2.516 us against 2.501 us at ss, 1.62 V, 125 C, which stays listed (`signoff sim ... startup --corner X`, extracted core, each pair run on this revision and the one before it on the same host, except the ss_cold figures before the change, which are from the last CI run). The model at ff, 1.98 V, -40 C, low R and C reads 64.87 dB of SNDR with the new mirror and 64.77 dB with the old one (`signoff sim crossings/gyrerail.toml model --corner ff_cold`, both on the present quantizer chain), so the fall from 66.15 dB on the chain before is the chain's, not the mirror's.
+The smaller mirror adds 0.1 uV of input noise at ss_cold (31.19 to 31.29 uV, `noise` at 125 C, schematic) and moves full scale from 0.579% to 0.510% at tt (`full_scale`, extracted core). The master gate now settles sooner after the supply ramp, which ends the bias currents' start-up overdrive sooner, and that overdrive is what charges the DAC's gate filter fastest. The DAC current therefore reaches its band later, at 0.766, 1.032 and 0.672 us at tt, ss_cold and ff_hot against 0.751, 1.02 and 0.563 us, and at 1.079 us against 1.047 us at ss, 1.62 V, 125 C, high R and C. Start-up as a whole reads 1.735, 1.813 and 1.485 us against 1.719, 1.80 and 1.454 us, and 2.516 us against 2.501 us at ss, 1.62 V, 125 C, which stays listed (`signoff sim ... startup --corner X`, extracted core, each pair run on this revision and the one before it on the same host, except the ss_cold figures before the change, which are from the last CI run). The model at ff, 1.98 V, -40 C, low R and C reads 64.87 dB of SNDR with the new mirror and 64.77 dB with the old one (`signoff sim crossings/gyrerail.toml model --corner ff_cold`, both on the present quantizer chain), so the fall from 66.15 dB on the chain before is the chain's, not the mirror's. At tt the model reads 67.45 dB of SNDR and 68.96 dB of SQNR against 67.59 and 69.73 dB with the old mirror (`signoff sim signoff/gyrerail.toml model --corner tt`, both runs on this host), on model parameters that moved by about 0.07%. That is within the scatter of one record of the tone, about 0.9 dB.
 
 **o1 swing at ff, 1.98 V, -40 C.** `loop_dc` read 120.4 mV of peak o1 state against 120 mV, where low capacitors, the highest DAC current and the lowest Rz C2/T meet. C1 is 15 units a side (27 pF) instead of 14, and the row `o1_swing_cold` holds 120 mV there; the crossings run reads 96.7 mV with the extracted core.
 
