@@ -1,5 +1,6 @@
 Gyrerail bias loops, phase margin
 .include $ROOT/netlist/gyrerail.spice
+.include $ROOT/netlist/core.spice
 
 .param period=15.625n edge=0.1n clock_start=0.3u reset_clocks=24 converting_clocks=40 averaged_clocks=16
 .param release={clock_start + reset_clocks*period + period/2}

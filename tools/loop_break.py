@@ -7,7 +7,7 @@
 Inside subcircuit CELL, pin PIN (counted from 1) of instance DEVICE is moved from its net onto a new net
 loop_break, and two sources join them: vloop_break (loop_break minus the old net) and iloop_break (into
 loop_break), both at zero. The deck sets their AC values itself. The product's netlists are left as
-they are. The deck's own include of netlist/core.spice is dropped, because the netlist holds the cells.
+they are, and the deck is assembled as the model benches assemble theirs.
 """
 import os
 import re
@@ -17,10 +17,10 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import measure  # noqa: E402
+import run_model  # noqa: E402
 
 NODE = "loop_break"
 FIGURE = re.compile(r"^[a-z][a-z0-9_]* = \S+$")
-CELL_INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/netlist/core\.spice\s*$", re.IGNORECASE)
 
 
 def say(text):
@@ -84,33 +84,17 @@ def break_pin(netlist, cell, device, pin):
     return "\n".join(result) + "\n", old
 
 
-def assemble(deck_path, header, netlist):
-    """Return the deck as ngspice runs it: title, corner header, netlist, then the deck's body."""
-    with open(deck_path, encoding="utf-8") as handle:
-        lines = handle.read().splitlines()
-    if not lines:
-        raise ValueError(f"{deck_path} is empty")
-    body = [line.replace("$ROOT", ROOT) for line in lines[1:] if not CELL_INCLUDE.match(line)]
-    return "\n".join([lines[0], header, netlist] + body) + "\n"
-
-
 def main(argv):
     if len(argv) != 5:
         raise ValueError("usage: loop_break.py DECK CELL DEVICE PIN")
     deck, cell, device, pin = argv[1], argv[2], argv[3], int(argv[4])
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if not os.environ.get(key):
-            raise ValueError(f"{key} is not set")
-    folder = os.environ["SIGNOFF_DIR"]
+    bench = run_model.Bench()
+    folder = bench.folder
 
     # move the pin onto the probe in a copy of the netlist
-    with open(os.environ["SIGNOFF_HEADER"], encoding="utf-8") as handle:
-        header = handle.read()
-    with open(os.environ["SIGNOFF_NETLIST"], encoding="utf-8") as handle:
-        netlist, old = break_pin(handle.read(), cell, device, pin)
+    bench.netlist, old = break_pin(bench.netlist, cell, device, pin)
     say(f"breaking the loop at pin {pin} of {device} in {cell}, between {NODE} and {old}")
-    with open(os.path.join(folder, "run.sp"), "w", encoding="utf-8") as handle:
-        handle.write(assemble(os.path.join(ROOT, deck), header, netlist))
+    bench.assemble(deck, "run.sp")
 
     # run ngspice and stop on any error it reports
     # Its output is line-buffered so that the stat line the deck prints through a shell stays whole.
