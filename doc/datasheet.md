@@ -35,7 +35,7 @@ The feedback path does not depend on how long the quantizer takes to decide. A S
 | Decimator setup slack, slow corner, 5% derate | 5.42 | 5.42 | 5.42 | ns | ≥ 0 ns | routed |
 | Decimator hold slack, fast corner, 5% derate | 0.228 | 0.228 | 0.228 | ns | ≥ 0 ns | routed |
 
-Min and Max are the least and greatest figures over the three CI corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, high R and C; ff_hot: ff, 1.98 V, 125 C, low R and C), Typ is the tt figure, the noise row takes each corner at 125 C, and the second bias-loop row is ff_hot moved to -40 C. Where a bench prints a figure more than once at a corner, as `bias_loop` does for the master loop with rst high and low, the worse one is taken. Every figure comes from one CI run, `.ci/run` with an empty HOME on a clean clone of commit 7939d7c with no other simulation on the host, which holds this revision's circuits, benches, model and logic, read from the logs of its finished runs with `python3 tools/results_table.py signoff/gyrerail.toml build/signoff/gyrerail --runs --keys ...`. The Source column says what each figure was simulated on: the model (with parameters from that corner's block runs, which use the extracted core), the extracted core (with the other blocks as schematics), the schematics alone, the RTL, or the routed decimator.
+Min and Max are the least and greatest figures over the three CI corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, high R and C; ff_hot: ff, 1.98 V, 125 C, low R and C), Typ is the tt figure, the noise row takes each corner at 125 C, and the second bias-loop row is ff_hot moved to -40 C. Where a bench prints a figure more than once at a corner, as `bias_loop` does for the master loop with rst high and low, the worse one is taken. Every figure comes from one CI run, `.ci/run` with an empty HOME on a clean clone of commit 15b99b2 with no other simulation on the host, which holds this revision's circuits, benches, model and logic, read from the logs of its finished runs with `python3 tools/results_table.py signoff/gyrerail.toml build/signoff/gyrerail --runs --keys ...`. The Source column says what each figure was simulated on: the model (with parameters from that corner's block runs, which use the extracted core), the extracted core (with the other blocks as schematics), the schematics alone, the RTL, or the routed decimator.
 
 SQNR, the model's figure with its noise off, reads 69.0, 70.2 and 68.6 dB at tt, ss_cold and ff_hot, so the loop's own noise shaping leaves room for the front end's noise at every corner. At the crossings outside CI where Rz C2/T is furthest from nominal, the model reads 64.9 dB of SNDR (66.1 dB of SQNR) at ff, 1.98 V, -40 C with low R and C, where Rz C2/T is 1.30, and 67.5 dB (69.2 dB) at ss, 1.62 V, 125 C with high R and C, where it is 2.33 (`doc/crossings.md`, last `make crossings` run).
 
