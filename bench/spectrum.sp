@@ -2,14 +2,17 @@ Gyrerail loop spectrum at -6 dBFS
 .include $ROOT/netlist/gyrerail.spice
 .include $ROOT/netlist/core.spice
 
-* A whole number of cycles in the 8192-clock record keeps the tone coherent; bin 13 is 101.5625 kHz.
-.param period=15.625n edge=0.1n clock_delay=1n reset_clocks=64 settle_clocks=64 counted=8192
-.param tone_bin=13 amplitude=0.15
+* A whole number of cycles in the 2048-clock record keeps the tone coherent. Bin 5 is 156.25 kHz, so that
+* HD2 and HD3 (468.75 kHz) fall in the 500 kHz band. tone_phase is the tone's phase at time zero, in
+* degrees, so that records of one tone start apart. 128 clocks (2 us, the start-up row) pass before counting.
+.param period=15.625n edge=0.1n clock_delay=1n reset_clocks=64 settle_clocks=128 counted=2048
+.param tone_bin=5 amplitude=0.15 tone_phase=0
 .param tone={tone_bin/(counted*period)}
 .param release={clock_delay + reset_clocks*period + period/2}
 .param first_count={release + settle_clocks*period + period/2 + edge/2}
 .param stop_time={first_count + (counted - 1)*period + period/4}
 .csparam period={period} counted={counted} first_count={first_count} stop_time={stop_time}
+.csparam reset_clocks={reset_clocks} settle_clocks={settle_clocks} tone_phase={tone_phase}
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -17,8 +20,8 @@ vref_source vref_drive 0 0.9
 rref_source vref_drive vref 5k
 
 * -6 dBFS differential tone from 1 kOhm at 0.9 V common mode
-vinp inp_drive 0 sin(0.9 {amplitude/2} {tone})
-vinn inn_drive 0 sin(0.9 {-amplitude/2} {tone})
+vinp inp_drive 0 sin(0.9 {amplitude/2} {tone} 0 0 {tone_phase})
+vinn inn_drive 0 sin(0.9 {-amplitude/2} {tone} 0 0 {tone_phase})
 rinp inp_drive inp 500
 rinn inn_drive inn 500
 
@@ -45,6 +48,9 @@ let vdd_now = @vdd[dc]
 echo "first_count_s = $&first_count"
 echo "period_s = $&period"
 echo "counted_clocks = $&counted"
+echo "reset_clocks = $&reset_clocks"
+echo "settle_clocks = $&settle_clocks"
+echo "tone_phase_deg = $&tone_phase"
 echo "vdd_v = $&vdd_now"
 let clocks = stop_time/period
 echo "clocks_simulated = $&clocks"

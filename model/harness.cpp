@@ -59,6 +59,8 @@ int main(int argc, char** argv) {
     const long reset_clocks = static_cast<long>(number(arguments, "reset_clocks"));
     const long skip = static_cast<long>(number(arguments, "skip"));
     const double tone_hz = tone ? number(arguments, "tone_bin") / (record * PERIOD) : 0.0;
+    // the tone's phase at time zero, in degrees, as the spectrum bench's tone_phase
+    const double phase = arguments.count("tone_phase") ? number(arguments, "tone_phase") * PI / 180.0 : 0.0;
     if (record < 1 || reset_clocks < 1 || skip < 0) {
         std::fprintf(stderr, "harness: record, reset_clocks or skip out of range\n");
         return 2;
@@ -73,7 +75,7 @@ int main(int argc, char** argv) {
         std::fprintf(stderr, "harness: cannot write the bit files\n");
         return 2;
     }
-    auto input = [&](double t) { return tone ? level * std::sin(2.0 * PI * tone_hz * t) : level; };
+    auto input = [&](double t) { return tone ? level * std::sin(2.0 * PI * tone_hz * t + phase) : level; };
 
     auto bench = std::make_unique<Vmodel_bench>(context.get());
     bench->clk = 0;

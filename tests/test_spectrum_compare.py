@@ -1,5 +1,6 @@
-# Tests of the spectrum comparison's record reader
+# Tests of the spectrum comparison's record and noise readers and its noise sum
 import os
+import math
 import sys
 import tempfile
 import unittest
@@ -8,11 +9,14 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import spectrum_compare  # noqa: E402
 
 
-def folder_with(text):
+def folder_with(text, name="post.log"):
     folder = tempfile.mkdtemp()
-    with open(os.path.join(folder, "post.log"), "w") as handle:
+    with open(os.path.join(folder, name), "w") as handle:
         handle.write(text)
     return folder
+
+
+RUN_LOG = "counted_clocks = 2048\nreset_clocks = 64\nsettle_clocks = 128\ntone_phase_deg = 90\n"
 
 
 class RecordTest(unittest.TestCase):
@@ -31,6 +35,41 @@ class RecordTest(unittest.TestCase):
         print("checking that a folder without a post log is refused")
         with self.assertRaises(OSError):
             spectrum_compare.record_tone_bin(tempfile.mkdtemp())
+
+
+class SettingsTest(unittest.TestCase):
+    def test_settings_are_read(self):
+        print("checking that a record's clocks and tone phase are read from its run log")
+        settings = spectrum_compare.record_settings(folder_with("vdd_v = 1.98\n" + RUN_LOG, "run.log"))
+        self.assertEqual(settings, {"counted_clocks": 2048, "reset_clocks": 64, "settle_clocks": 128,
+                                    "tone_phase_deg": 90})
+
+    def test_missing_or_doubled_setting_fails(self):
+        print("checking that a run log without each setting once is refused")
+        for text in (RUN_LOG.replace("tone_phase_deg = 90\n", ""), RUN_LOG + "reset_clocks = 64\n"):
+            with self.assertRaises(ValueError):
+                spectrum_compare.record_settings(folder_with(text, "run.log"))
+
+
+class NoiseTest(unittest.TestCase):
+    def test_noise_is_read(self):
+        print("checking that the noise bench's input noise is read once")
+        folder = folder_with("split_uv_rms = 20.2\ninput_uv_rms = 23.224\n", "run.log")
+        self.assertAlmostEqual(spectrum_compare.input_noise_uv(folder), 23.224)
+
+    def test_missing_doubled_or_bad_noise_fails(self):
+        print("checking that a noise log without one usable figure is refused")
+        for text in ("split_uv_rms = 20.2\n", "input_uv_rms = 23\ninput_uv_rms = 24\n", "input_uv_rms = nan\n",
+                     "input_uv_rms = 0\n"):
+            with self.assertRaises(ValueError):
+                spectrum_compare.input_noise_uv(folder_with(text, "run.log"))
+
+    def test_noise_adds_as_power(self):
+        print("checking the noise sum against one worked by hand")
+        # 0.15 V peak is 0.01125 V^2; 23.2 uV rms gives 73.2 dB of SNR, which with 59.5 dB of SQNR gives 59.32 dB
+        self.assertAlmostEqual(spectrum_compare.with_noise_db(59.5, 23.2), 59.32, places=2)
+        self.assertAlmostEqual(spectrum_compare.with_noise_db(200.0, 23.2), 10 * math.log10(0.01125 / 23.2e-6 ** 2),
+                               places=6)
 
 
 if __name__ == "__main__":
