@@ -34,8 +34,12 @@ Xdiodey cy cy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=60.5
 
 * Zero resistor and C2
 * Rz is kept small and C2 large, because Rz and the o2 node's own capacitance put a pole on the proportional path.
-Xrzp outp zp vss sky130_fd_pr__res_high_po w=1.41 l=6.05 $ Rz 1.67 kOhm, Rz C2 = 1.75 T
-Xrzn outn zn vss sky130_fd_pr__res_high_po w=1.41 l=6.05 $ Rz 1.67 kOhm, Rz C2 = 1.75 T
+* The passive corners and temperature spread Rz C2/T by 1.8 times, and the loop's SQNR falls fast below
+* about 1.5. Rz C2 = 1.96 T puts the crossings between 1.43 and 2.66. Rz is no longer,
+* because Rz C_o2/T reaches 0.0299 at ss, 1.62 V, 125 C, high R and C; C2 is no larger, because a tenth
+* more C2 slows o2's start-up past 2 us at ss_cold.
+Xrzp outp zp vss sky130_fd_pr__res_high_po w=1.41 l=6.92 $ Rz 1.87 kOhm, Rz C2 = 1.96 T
+Xrzn outn zn vss sky130_fd_pr__res_high_po w=1.41 l=6.92 $ Rz 1.87 kOhm, Rz C2 = 1.96 T
 Xc2p1 zp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one of nine 1.8 pF units
 Xc2p2 zp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one of nine 1.8 pF units
 Xc2p3 zp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ one of nine 1.8 pF units
