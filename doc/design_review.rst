@@ -321,3 +321,8 @@ Later findings
      - Moderate
      - Return ratio at the gate of Xmref_b, mirror 4/2.
      - ``bias_loop``, both margin rows.
+   * - 32
+     - At ff, 1.98 V, -40 C, low R and C (Rz C2/T 1.30) the transistor loop read 61.1 dB of SNDR, 4 dB below the model.
+     - Serious
+     - Rz C2 = 1.96 T.
+     - ``make spectrum`` at four corners.

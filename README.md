@@ -1,6 +1,6 @@
 # Gyrerail
 
-Gyrerail is a second-order continuous-time delta-sigma modulator on SKY130 for on-die rail and current-sense telemetry. It converts a ±0.3 V differential input at 0.9 V common mode, driven from a 1 kΩ differential source, into a one-bit stream at 64 MHz, for 64 dB SNDR over 500 kHz from 1.62 V to 1.98 V and from -40 C to 125 C, in at most 2.0 mW.
+Gyrerail is a second-order continuous-time delta-sigma modulator on SKY130 for on-die rail and current-sense telemetry. It converts a ±0.3 V differential input at 0.9 V common mode, driven from a 1 kΩ differential source, into a one-bit stream at 64 MHz, for 64 dB SNDR over 500 kHz from 1.62 V to 1.98 V and from -40 C to 125 C, in at most 2.0 mW. The transistor loop misses that SNDR at ss, 1.62 V, -40 C, where it reads 60.5 dB (see Transistor spectrum).
 
 Its feedback path is insensitive to latch metastability. A StrongARM latch decides, a master-slave flip-flop retimes the decision, and a return-to-zero current-steering DAC is gated to the second half of each clock period, after the flip-flop has settled. The charge of each DAC pulse therefore does not depend on how long the latch took to resolve, as long as the flip-flop settles before the window opens. The chain is built so that it does at every corner: the latch's cross-coupled pairs and the inverters after it are LVT devices, and the flip-flop is made of clocked inverters, so that even a decision 10 nV from the chain's own trip point is within 10% of its rail at `q` more than 0.3 ns before the window opens (`core_late_decision`).
 
@@ -88,11 +88,22 @@ The core is 196 by 295 um (57,883 um²), drawn by `layout/core.py`. signoff's DR
 
 ### Corner crossings
 
-`make crossings` runs each block's shortest bench at ss 1.62 V 125 C, ff 1.62 V 125 C, ff 1.98 V -40 C and each process with the opposite passive corner, outside CI, and the loop and the model at ff 1.98 V -40 C and ss 1.62 V 125 C, where Rz C2/T is furthest from nominal. `doc/crossings.md` holds the table of its last run, `python3 crossings/run_crossings.py --cores 2 --jobs 4` on commit db106a5 (extracted core), whose circuits and benches are this revision's. Two of 127 rows miss there, `startup` at ss_hot (2.52 us) and the core's charge share at ss_hot (0.9725), and both stand in `signoff/pending`. The bias block's master loop has its least margin at ff_cold, 54.2 degrees. The model reads 64.87 dB of SNDR (66.13 dB of SQNR) at ff_cold and 67.48 dB (69.15 dB) at ss_hot, where Rz C2/T is 1.30 and 2.33.
+`make crossings` runs each block's shortest bench at ss 1.62 V 125 C, ff 1.62 V 125 C, ff 1.98 V -40 C and each process with the opposite passive corner, outside CI, and the loop and the model at ff 1.98 V -40 C and ss 1.62 V 125 C, where Rz C2/T is furthest from nominal. `doc/crossings.md` holds the table of its last run, `python3 crossings/run_crossings.py --cores 2 --jobs 4` on commit db106a5 (extracted core). Its circuits are this revision's except the second integrator's Rz, which was 1.67 kOhm there and is 1.87 kOhm now, and `make crossings` has not been run since that change. Two of 127 rows miss there, `startup` at ss_hot (2.52 us) and the core's charge share at ss_hot (0.9725), and both stand in `signoff/pending`. The bias block's master loop has its least margin at ff_cold, 54.2 degrees. With the present Rz, `integrator2_ac` alone was rerun at every crossing (`signoff sim crossings/gyrerail.toml integrator2_ac --corner ...`, schematic): Rz C2/T spans 1.43 (ss_low_passives) to 2.66 (ff_high_passives), and Rz C_o2/T reaches 0.0299 at ss_hot, within its 0.03. The model at ff_cold, where Rz C2/T is 1.46, reads 67.77 dB of SNDR (68.30 dB of SQNR) in `make spectrum_blocks CORNER=ff_cold`, against 64.87 dB with the earlier Rz in the crossings run.
 
 ### Transistor spectrum
 
-On the quantizer chain before the present one, `make spectrum` ran the transistor loop with the extracted core for 8,192 clocks of a -6 dBFS tone at 101.6 kHz at tt (`signoff sim spectrum/gyrerail.toml spectrum --corner tt`, 14,049 s of ngspice's analysis time, which is elapsed time on this build, on a loaded host), and the noiseless model of the CI run's `model` bench at tt on the same record. The transistor loop reads 67.3 dB of SQNR and the model 69.4 dB, so the model is 2.1 dB optimistic on the loop's own shaping at tt. The transistor spectrum carries a second harmonic at -74 dBc that the model's does not (-93 dBc), which accounts for part of the gap (`doc/plots/spectrum_compare.png`). No row holds this comparison. On the present chain `make spectrum` now runs four records of 8,192 clocks at tone bins 11, 13, 17 and 19 at one corner and compares their averaged in-band power with the model's on the same records. Its run at ss_cold, which must read at least 66 dB and within 1.5 dB of the model, has not finished and stands in `signoff/pending` as `spectrum_ss_cold`; on the chain before, one 4,096-clock record at ss_cold read 37.4 dB of SQNR against 45.3 dB from the noiseless model on the same record.
+`make spectrum CORNER=X` runs, outside CI, the transistor loop with the extracted core for four records of 2,048 counted clocks of a -6 dBFS tone at 156.25 kHz (bin 5, so that HD2 and HD3 fall in the band), one at each starting phase of 0, 90, 180 and 270 degrees, after 64 reset clocks and 128 settling clocks (`make -j2 spectrum` runs the model and noise benches at the corner beside them). It pools the tone and the in-band noise and distortion in power over the four records, adds the input noise that the noise bench gives at the corner's own temperature, and holds the SNDR to the specification's 64 dB. It also runs the noiseless model built by the corner's model bench on the same records, and holds the loop's own SQNR to 66 dB and the model to at most 1.5 dB above the loop, bars of the project's own. The transistors are silent in transient, so the records hold no device noise.
+
+These are the runs of `make spectrum` on the circuits of commit 6c89ad8 (extracted core; the model and noise from `make spectrum_blocks` at each corner on the same circuits):
+
+| Corner | Records, SQNR at 0 / 90 / 180 / 270 degrees (dB) | Pooled SQNR (dB) | Input noise (uV rms) | SNDR (dB) | Noiseless model, same records (dB) |
+|---|---|---|---|---|---|
+| tt (1.8 V, 27 C) | 67.06 / 65.15 / 69.16 / 62.84 | 65.44 | 26.6 at 27 C | 64.57 | 70.80 |
+| ss_cold (ss, 1.62 V, -40 C, high R and C) | 58.57 / 61.14 / 61.90 / 62.76 | 60.79 | 24.9 at -40 C | 60.51, misses 64 | 67.96 |
+| ff_hot (ff, 1.98 V, 125 C, low R and C) | 68.29 / 67.92 / 68.51 / 66.59 | 67.76 | 28.7 at 125 C | 66.19 | 69.54 |
+| ff_cold (ff, 1.98 V, -40 C, low R and C) | 67.51 / 67.11 / 63.95 / 65.56 | 65.80 | 23.2 at -40 C | 65.07 | 69.69 |
+
+The transistor loop misses 64 dB at ss, 1.62 V, -40 C: 60.51 dB, with HD2 and HD3 up to -63 and -61 dBc. At the other three it reads 64.57 to 66.19 dB, with 0.57 dB to spare at tt. Its SQNR misses the project's own 66 dB at tt and ff_cold as well, and the noiseless model reads 1.78 to 7.17 dB above the loop on the same records at every corner, so the model that signs off the SNDR row is optimistic, most at ss_cold; all three stand in `signoff/pending`. With Rz at 1.67 kOhm, before the present Rz, the loop read 61.14 dB at ff_cold (61.42 dB of SQNR, the model 4.09 dB above it). At ss_cold the loop with Rz at 1.67 kOhm read 62.45 / 65.83 / 64.83 / 62.15 dB on the same records, 63.55 dB pooled and 63.04 dB with the same 24.9 uV (`make spectrum`'s loop run on commit 849fab3), so it missed 64 dB there before as well, and the present Rz costs it about 2.5 dB while it gains 3.9 dB at ff_cold. Four records of 2,048 clocks are few: single records at one corner spread by up to 6 dB.
 
 ## Tools
 

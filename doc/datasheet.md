@@ -6,7 +6,7 @@ The feedback path does not depend on how long the quantizer takes to decide. A S
 
 ## Features
 
-- 64 dB SNDR over 500 kHz for a -6 dBFS tone at every corner (model with parameters from the corner's block runs)
+- 64 dB SNDR over 500 kHz for a -6 dBFS tone at every corner (model with parameters from the corner's block runs); the transistor loop misses it at ss, 1.62 V, -40 C, high R and C, with 60.5 dB (see Transistor spectrum)
 - ±0.3 V differential full scale at 0.9 V common mode, from a 1 kΩ differential source
 - Metastability-insensitive feedback, with a DAC charge that varies by less than 0.5% from 0.1 mV to 50 mV of latch overdrive (extracted core)
 - Every decision settles at `q` at least 0.87 ns before the DAC window opens, even 10 nV from the quantizer chain's trip point, at every corner, and such a decision's charge is within 0.09% of a strong one's (`core_late_decision` and `core_late_charge`, extracted core alone)
@@ -37,7 +37,7 @@ The feedback path does not depend on how long the quantizer takes to decide. A S
 
 Min and Max are the least and greatest figures over the three CI corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, high R and C; ff_hot: ff, 1.98 V, 125 C, low R and C), Typ is the tt figure, the noise row takes each corner at 125 C, and the second bias-loop row is ff_hot moved to -40 C. Where a bench prints a figure more than once at a corner, as `bias_loop` does for the master loop with rst high and low, the worse one is taken. Every figure comes from one CI run, `.ci/run` with an empty HOME on a clean clone of commit 15b99b2 with no other simulation on the host, which holds this revision's circuits, benches, model and logic, read from the logs of its finished runs with `python3 tools/results_table.py signoff/gyrerail.toml build/signoff/gyrerail --runs --keys ...`. The Source column says what each figure was simulated on: the model (with parameters from that corner's block runs, which use the extracted core), the extracted core (with the other blocks as schematics), the schematics alone, the RTL, or the routed decimator.
 
-SQNR, the model's figure with its noise off, reads 69.0, 70.2 and 68.6 dB at tt, ss_cold and ff_hot, so the loop's own noise shaping leaves room for the front end's noise at every corner. At the crossings outside CI where Rz C2/T is furthest from nominal, the model reads 64.9 dB of SNDR (66.1 dB of SQNR) at ff, 1.98 V, -40 C with low R and C, where Rz C2/T is 1.30, and 67.5 dB (69.2 dB) at ss, 1.62 V, 125 C with high R and C, where it is 2.33 (`doc/crossings.md`, last `make crossings` run).
+SQNR, the model's figure with its noise off, reads 70.2, 69.1 and 69.3 dB at tt, ss_cold and ff_hot (`make spectrum_blocks` on commit 6c89ad8), so the loop's own noise shaping leaves room for the front end's noise at every corner. The transistor loop's own SNDR is given under Transistor spectrum, at the CI corners and at ff, 1.98 V, -40 C with low R and C, where Rz C2/T is 1.46 and o1 swings most. Rz C2/T is lowest, 1.43, at ss, 1.62 V, -40 C with low R and C, where no spectrum has been run. The model reads 67.77 dB of SNDR (68.30 dB of SQNR) there (`make spectrum_blocks CORNER=ff_cold`).
 
 ## Pins
 
@@ -138,11 +138,22 @@ The `model` bench at each corner also prints the parameters that it took from it
 - The model holds no latch noise and no clamping of the integrator states beyond the ends of its transfer tables. The charge of a zero after a zero is taken to carry the same error as a one after a one.
 - The model switches a late decision's DAC current when `q` settles, about 0.7 ns before the transistors' DAC current does, so it would be optimistic where decisions are late. On the present chain none is late at the CI corners (its late band is empty at tt, ss_cold and ff_hot).
 - A reset while converting must last 2.1 µs (see Reset and clock sequence).
-- The transistor loop's spectrum at ss_cold on the present chain (`make spectrum CORNER=ss_cold`) has not been run to the end; it stands in `signoff/pending`.
+- The transistor loop reads 60.51 dB of SNDR at ss, 1.62 V, -40 C, high R and C, and misses 64 dB there (Transistor spectrum). The model, which the SNDR row judges, reads 1.78 to 7.17 dB above the transistor loop on the same records at the CI corners and at ff, 1.98 V, -40 C; the mechanism of that gap has not been isolated.
 
 ## Transistor spectrum
 
-`make spectrum` runs the transistor loop with the extracted core for four records of 8,192 clocks of a -6 dBFS tone at one corner and the noiseless model on the same records. Its run at ss_cold on the present chain has not finished. In its last run at tt, on the quantizer chain before the present one, with one record and the model of that chain's CI run, the transistor loop read 67.3 dB of SQNR and the model 69.4 dB. The transistor spectrum carries a second harmonic at -74 dBc, against -93 dBc in the model, so the model is about 2 dB optimistic on the loop's own shaping at tt. The transistors are silent in transient, so neither spectrum holds device noise.
+`make spectrum CORNER=X` runs the transistor loop with the extracted core for four records of 2,048 counted clocks of a -6 dBFS tone at 156.25 kHz, so that HD2 and HD3 fall in the band, one at each starting phase of 0, 90, 180 and 270 degrees. The tone and the in-band noise and distortion are pooled in power over the four records, and the input noise of the noise bench at the corner's own temperature is added as power. The noiseless model of the corner's model bench runs the same records. The transistors are silent in transient, so the records hold no device noise.
+
+From `make spectrum` on the circuits of commit 6c89ad8 (extracted core; model and noise benches from the same circuits at each corner):
+
+| Corner | Records, SQNR at 0 / 90 / 180 / 270 degrees (dB) | Pooled SQNR (dB) | Input noise (uV rms) | SNDR (dB) | Noiseless model, same records (dB) |
+|---|---|---|---|---|---|
+| tt (1.8 V, 27 C) | 67.06 / 65.15 / 69.16 / 62.84 | 65.44 | 26.6 at 27 C | 64.57 | 70.80 |
+| ss_cold (ss, 1.62 V, -40 C, high R and C) | 58.57 / 61.14 / 61.90 / 62.76 | 60.79 | 24.9 at -40 C | 60.51, misses 64 | 67.96 |
+| ff_hot (ff, 1.98 V, 125 C, low R and C) | 68.29 / 67.92 / 68.51 / 66.59 | 67.76 | 28.7 at 125 C | 66.19 | 69.54 |
+| ff_cold (ff, 1.98 V, -40 C, low R and C) | 67.51 / 67.11 / 63.95 / 65.56 | 65.80 | 23.2 at -40 C | 65.07 | 69.69 |
+
+The transistor loop misses the 64 dB of SNDR at ss, 1.62 V, -40 C with high R and C, where it reads 60.51 dB (63.04 dB on the same records with the earlier, shorter Rz, which missed 64 dB at ff, 1.98 V, -40 C with 61.14 dB). The model is above the transistor loop at every corner on the same records: by 5.36 dB at tt, 7.17 dB at ss_cold, 1.78 dB at ff_hot and 3.89 dB at ff, 1.98 V, -40 C, so the model's SNDR figures in the table above overstate the loop's by as much.
 
 ![Transistor loop against the model](plots/spectrum_compare.png)
 

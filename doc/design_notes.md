@@ -313,6 +313,24 @@ The model takes the deck's settling time as the moment the window switches, and 
 
 **Trip point outside the sign-off environment.** Run by hand without the `.spiceinit` that signoff writes (`ngbehavior=hsa` and the others), the same late-decision deck finds the ss_cold trip point for a one at 3.102 mV in place of 3.153 mV. Probe runs of the core must use signoff's `.spiceinit`, or their trip points will not match the model's.
 
+## Transistor loop at ff, 1.98 V, -40 C
+
+**Loop SNDR at ff, 1.98 V, -40 C, low R and C.** With Rz 1.67 kOhm and nine C2 units (Rz C2 = 1.75 T), `make spectrum CORNER=ff_cold` (four records of 2,048 counted clocks of a -6 dBFS tone at 156.25 kHz, starting phases 0, 90, 180 and 270 degrees, extracted core) read 63.23, 57.69, 63.36 and 66.14 dB of SQNR, 61.42 dB pooled, and 61.14 dB of SNDR with the 23.2 uV of input noise that `.noise` gives at that crossing, against 64 dB. HD2 and HD3 reached -61 dBc on one record. The noiseless model read 65.51 dB on the same records. Rz C2/T is 1.30 there, the lowest of the crossings, and o1 swings most. The SNDR row judges the model, which was 4.1 dB optimistic there, and no bench ran a transistor spectrum at a crossing, so the CI runs passed.
+
+What was run to find the cause:
+
+- A DC sweep of the current into integrator 1 against a forced o1 difference of ±0.3 V, with the DAC held split and held steered (bias, transconductor, both integrators and the DAC from their schematics), departs from a straight line by 0.002 uA at ±0.25 V at ff_cold, against the 134 uA the source carries with the DAC steered. A static nonlinearity at o1 is not the cause.
+- The ff_cold model (parameters of its model bench run) with Rz scaled, pooled SQNR on the same four records and on four records of 65,536 clocks at bins 105 to 111: Rz C2/T 1.30, 65.5 and 66.4 dB; 1.43, 67.8 and 67.6 dB; 1.50, 69.3 and 68.7 dB; 1.56, 69.5 and 68.7 dB; 1.69, 68.7 and 69.5 dB; 2.30, 69.1 and 69.6 dB; 2.60, 67.6 and 68.9 dB; 2.80, 67.6 and 68.4 dB. The loop's shaping falls fast below about 1.5, and the passive corners and temperature spread Rz C2/T by 1.8 times, so a nominal 1.75 put ff_cold on that slope.
+- Copies of the spectrum deck at ff_cold (Rz 2.0 kOhm, record at 90 degrees, run by hand with signoff's `.spiceinit`) with ideal sources at their mean values on the switch rail, on the bias lines and vcm, on the DAC's filtered gate, and on all of them read 63.85, 63.76, 65.29 and 63.43 dB, against 63.42 dB as built. The rail, the bias network and the DAC reference do not carry the error. The same run shows the tone's harmonics at o2 (0.66 mV of HD3 against 6.9 mV of tone), and the transistor loop's in-band floor 3 to 5 dB above the model's on the same records, with 2.5 dB less noise near half the clock rate: its noise transfer is less aggressive than the model's. The mechanism of that remaining gap was not isolated.
+
+Attempts, each run at ff_cold with the four records:
+
+1. Rz 2.0 kOhm (Rz C2 = 2.10 T): 63.84, 67.31, 64.08 and 63.42 dB, 64.42 dB pooled, 63.88 dB of SNDR. Rz C_o2/T then read 0.0320 at ss, 1.62 V, 125 C, high R and C, above the 0.03 of `integrator2_zero_pole`. Not kept.
+2. Rz 1.84 kOhm and ten C2 units (Rz C2 = 2.14 T), which kept Rz C_o2/T at 0.0293 there: `startup` read 2.11 us at ss_cold and 1.98 us at tt, because o2's common mode settles later with more C2. Not kept; its spectra were stopped.
+3. Rz 1.87 kOhm with nine C2 units (Rz C2 = 1.96 T), kept: 67.51, 67.11, 63.95 and 65.56 dB, 65.80 dB pooled, 65.07 dB of SNDR with 23.2 uV. The same four records then read 64.57 dB of SNDR at tt, 66.19 dB at ff_hot and 60.51 dB at ss_cold, which misses 64 dB with HD2 and HD3 up to -63 and -61 dBc (`make spectrum` on commit 6c89ad8, the README's Transistor spectrum). At ss_cold the loop with Rz at 1.67 kOhm read 62.45, 65.83, 64.83 and 62.15 dB on the same records, 63.55 dB pooled and 63.04 dB of SNDR with the same noise (the spectrum bench on commit 849fab3), so it missed 64 dB there before as well; the present Rz lowers it by about 2.5 dB while it raises ff_cold by 3.9 dB, and the model, flat from Rz C2/T 2.2 to 2.6, does not show that fall. Rz was kept at 1.87 kOhm because it meets 64 dB at three of the four corners run, where Rz at 1.67 kOhm missed it at both corners run on the same records (ff_cold and ss_cold), and its worst corner (60.51 dB) is within 0.6 dB of the earlier worst (61.14 dB at ff_cold). Rz 1.87 kOhm, not 2.0, met ff_cold here, within the spread of four 2,048-clock records, whose single records spread by up to 6 dB at one corner.
+
+`integrator2_ac` at the CI corners and the crossings (schematic) then reads Rz C2/T from 1.43 (ss, 1.62 V, -40 C, low R and C) to 2.66 (ff, 1.98 V, 125 C, high R and C), and Rz C_o2/T at most 0.0299 (ss, 1.62 V, 125 C, high R and C). `startup` reads 1.813, 1.751 and 1.501 us at ss_cold, tt and ff_hot against 1.813, 1.735 and 1.485 us, and `cmfb2` 97.1, 92.5 and 88.4 degrees (`signoff sim signoff/gyrerail.toml startup cmfb2 --corner X`, extracted core). The model at ff_cold reads 67.77 dB of SNDR (68.30 dB of SQNR) against 64.87 dB before (`make spectrum_blocks CORNER=ff_cold`).
+
 ## CI time
 
 **CI past its time-out.** A CI run of the chain above, before the model bench was split, did not finish within the 7,200 s that CI is given. The modulator's configuration spent 5,227 s on its rows with five jobs, while the core's took three cores until its own runs had ended and then left them idle; the planted faults, which run after the rows, did not finish. Its loop runs took 1.61 to 1.90 s of process CPU a clock with eight runs on eight cores, and the `model` bench 1,484 to 1,563 s a corner. An estimate from the CPU of those runs and of single bench runs puts the rows, the faults and the core's configuration at about 44,000 s of CPU under that load once the model benches also run the late-decision deck, or 5,500 s on eight cores if no core ever idled. Three changes cut that, and none changes a circuit or a row.
