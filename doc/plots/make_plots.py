@@ -268,7 +268,7 @@ def main(argv):
     parser.add_argument("--core", default=os.path.join(ROOT, "build", "signoff", "core"),
                         help="run folder of signoff run signoff/core.toml")
     parser.add_argument("--spectrum", default=os.path.join(ROOT, "build", "spectrum_ss_cold", "spec", "spectrum",
-                                             "ss_cold_tone_bin_13.0"),
+                                             "ss_cold_tone_phase_0.0"),
                         help="run folder of one record of make spectrum")
     parser.add_argument("--only", nargs="*", default=None, help="plots to make, by name")
     args = parser.parse_args(argv[1:])

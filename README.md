@@ -22,7 +22,7 @@ The transconductor and the DAC sum their currents on the first integrator's capa
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` with an empty HOME on a clean clone of commit 15b99b2, with no other simulation on the host, which holds this revision's circuits, benches, model and logic. An earlier CI run of 7939d7c, before `tools/loop_break.py` took the model benches' deck assembly, printed the same figure for every row of both tables. The clone had no lock beside it, so signoff's lock comparison read N/A in that run, and `signoff lock` in the project read LOCK PASS. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 125 C, low R and C); `noise` runs each corner at 125 C, and the mismatch samples run at tt. The Source column says what each figure was simulated on: extracted (the drawn core's extraction, the other blocks as schematics), schematic, model (the real-number model with parameters from its own block runs at that corner), RTL (the decimator in Verilator and Icarus) or routed (the decimator after OpenROAD). The tables were made by `tools/results_table.py` from the logs of the runs of the modulator's configuration (`--runs`, so that the Source column can tell the drawn core's extraction from a schematic) and from `spec/values.csv` of the core's configuration.
+Every figure below comes from one CI run, `.ci/run` with an empty HOME on a clean clone of commit b701eb2, with no other simulation on the host, which holds this revision's circuits, benches, model and logic. The clone had no lock beside it, so signoff's lock comparison read N/A in that run, and `signoff lock` in the project read LOCK PASS. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 125 C, low R and C); `noise` runs each corner at 125 C, and the mismatch samples run at tt. The Source column says what each figure was simulated on: extracted (the drawn core's extraction, the other blocks as schematics), schematic, model (the real-number model with parameters from its own block runs at that corner), RTL (the decimator in Verilator and Icarus) or routed (the decimator after OpenROAD). The tables were made by `tools/results_table.py` from the logs of the runs of the modulator's configuration (`--runs`, so that the Source column can tell the drawn core's extraction from a schematic) and from `spec/values.csv` of the core's configuration.
 
 ### The modulator (`signoff/gyrerail.toml`)
 
@@ -34,14 +34,14 @@ Every figure below comes from one CI run, `.ci/run` with an empty HOME on a clea
 | `dac_charge` | ≤ 0.5 % | 0.000128 | 0.000616 | 4.14e-05 | - | extracted |
 | `power` | ≤ 2.0 mW | 1.97 | - | - | - | extracted |
 | `cmfb1_phase_margin` | ≥ 50 deg | 64.6 | 66.9 | 60.7 | - | schematic |
-| `cmfb2_phase_margin` | ≥ 50 deg | 91.5 | 95.8 | 87.6 | - | extracted |
+| `cmfb2_phase_margin` | ≥ 50 deg | 92.5 | 97.1 | 88.4 | - | extracted |
 | `bias_phase_margin` | ≥ 50 deg | 60.8 | 61.4 | 61.8 | - | extracted |
-| `startup` | ≤ 2.0 us | 1.73 | 1.81 | 1.48 | - | extracted |
+| `startup` | ≤ 2.0 us | 1.75 | 1.81 | 1.5 | - | extracted |
 | `input_noise` | ≤ 35 uV | - | - | - | 28.7 at ff_hot temp=125; 31.3 at ss_cold temp=125; 30.1 at tt temp=125 | schematic |
-| `model_sndr` | ≥ 64 dB | 67.5 | 68.6 | 66.8 | - | model |
+| `model_sndr` | ≥ 64 dB | 68.2 | 67.6 | 67.3 | - | model |
 | `model_dc_agreement` | ≤ 1.5 % FS | 0.781 | - | - | - | extracted |
-| `model_sndr_typical` (stretch) | ≥ 68 dB | 67.5 | - | - | - | model |
-| `model_dc_agreement_corners` (stretch) | ≤ 1.5 % FS | 0.781 | 0.781 | 0.781 | - | extracted |
+| `model_sndr_typical` (stretch) | ≥ 68 dB | 68.2 | - | - | - | model |
+| `model_dc_agreement_corners` (stretch) | ≤ 1.5 % FS | 0.781 | 0.781 | 0 | - | extracted |
 | `decimator_failures` | ≤ 0 | 0 | - | - | - | RTL |
 | `decimator_unknown_outputs` | ≤ 0 | 0 | - | - | - | RTL |
 | `decimator_route_violations` | ≤ 0 | 0 | - | - | - | routed |
@@ -60,17 +60,17 @@ Every figure below comes from one CI run, `.ci/run` with an empty HOME on a clea
 | `startup_reached` | ≥ 1 | 1 | 1 | 1 | - | extracted |
 | `startup_dac_current` | ≤ 2.0 us | 0.766 | 1.03 | 0.672 | - | extracted |
 | `window_margin` | ≥ 0.3 ns | 1.69 | 2.51 | 1.32 | - | extracted |
-| `o1_swing` | ≤ 120 mV | 58.9 | 39.6 | 79.4 | - | extracted |
-| `load_headroom` | ≥ 0.05 V | 0.357 | 0.221 | 0.502 | - | extracted |
-| `integrator2_zero_pole` | ≤ 0.03 | 0.0206 | 0.0239 | 0.0179 | - | extracted |
+| `o1_swing` | ≤ 120 mV | 56.3 | 38.2 | 77.8 | - | extracted |
+| `load_headroom` | ≥ 0.05 V | 0.36 | 0.222 | 0.504 | - | extracted |
+| `integrator2_zero_pole` | ≤ 0.03 | 0.0231 | 0.0267 | 0.02 | - | extracted |
 | `integrator2_leakage` | ≥ 50 | 423 | 394 | 412 | - | extracted |
-| `switch_rail_excursion` | ≤ 16 mV | 6.56 | 6.29 | 7.09 | - | extracted |
+| `switch_rail_excursion` | ≤ 16 mV | 6.56 | 6.3 | 7.09 | - | extracted |
 | `bias_phase_margin_cold` | ≥ 50 deg | - | - | - | 54.2 at ff_hot temp=-40 | extracted |
-| `o1_swing_cold` | ≤ 120 mV | - | - | - | 95.8 at ff_hot temp=-40 | extracted |
+| `o1_swing_cold` | ≤ 120 mV | - | - | - | 85.1 at ff_hot temp=-40 | extracted |
 
-Every row is met, and both configurations end SIGNOFF PASS with both planted faults of each caught. Where a bench prints a row's figure more than once at a corner, the table gives the worse one: the master loop's margin with rst low, and the switch rail's at its reset load. The quantizer chain settles every decision at `q` before the DAC window opens at every corner, so the switch rail's excursion at ss_cold now reads 6.3 mV (34.7 mV on the chain before). The stretch row `model_sndr_typical` reads 67.5 dB at tt against its 68 dB, and is printed only: the model now takes the chain's two trip points at `q`, for a one after a zero and a zero after a one, in place of one latch offset (see the design notes). The model's rows take their parameters from the `model` and `model_agreement` benches' own block runs at each corner, which simulate the extracted core, and the agreement rows compare the model with the transistor loop with the extracted core over the same 256 clocks from reset. With its noise off the model reads 69.0, 70.2 and 68.6 dB of SQNR at tt, ss_cold and ff_hot.
+Every row is met, and both configurations end SIGNOFF PASS with both planted faults of each caught. Where a bench prints a row's figure more than once at a corner, the table gives the worse one: the master loop's margin with rst low, and the switch rail's at its reset load. The quantizer chain settles every decision at `q` before the DAC window opens at every corner, so the switch rail's excursion at ss_cold now reads 6.3 mV (34.7 mV on the chain before). The stretch row `model_sndr_typical` reads 68.2 dB at tt against its 68 dB; it is printed only. The model's SNDR rows overstate the transistor loop's, which `make spectrum` measures: see Transistor spectrum. The model's rows take their parameters from the `model` and `model_agreement` benches' own block runs at each corner, which simulate the extracted core, and the agreement rows compare the model with the transistor loop with the extracted core over the same 256 clocks from reset. With its noise off the model reads 70.2, 69.1 and 69.3 dB of SQNR at tt, ss_cold and ff_hot.
 
-The decks that signoff runs print ngspice's own process CPU (`cpu_s`, user plus system, read from `/proc` by the deck before it ends) and its elapsed time (`wall_s`), and the loop benches also print `cpu_s_per_clock`; the model benches print the CPU of their block runs, of the model and of their transistor loop. CI prints these at the end of its log, beside the run's wall time and the CPU of the whole run. In the CI run above the loop with the extracted core took 1.49 to 1.74 s of CPU a clock and the schematic loop 0.85 s, with eight to ten runs on eight cores; the `model` bench took 975 to 1,090 s of CPU a corner and `model_agreement` 2,537 to 2,594 s, of which its transistor loop took 1,483 to 1,581 s. The whole run took 6,019 s of wall time and 39,635 s of CPU on eight cores: 5,283 s for the modulator's rows and 691 s for its planted faults, beside 4,046 s and 1,410 s for the core's (the run of 7939d7c took 5,558 s and 36,616 s). These are 30 to 65% above the figures of the CI run of 9a5e803 for every bench, the core's own among them. The change of the bias mirror does not account for it: `startup` at tt took 244 s of CPU with the old mirror and 227 s with the new one, run side by side on this host. The run is within the 7,200 s that CI is given but not the 30 minutes that it aims at, and stands in `signoff/pending` as `ci_wall_time`.
+The decks that signoff runs print ngspice's own process CPU (`cpu_s`, user plus system, read from `/proc` by the deck before it ends) and its elapsed time (`wall_s`), and the loop benches also print `cpu_s_per_clock`; the model benches print the CPU of their block runs, of the model and of their transistor loop. CI prints these at the end of its log, beside the run's wall time and the CPU of the whole run. In the CI run above the loop with the extracted core took 0.51 to 0.60 s of CPU a clock and the schematic loop 0.32 s, with eight to ten runs on eight cores; the `model` bench took 322 to 349 s of CPU a corner and `model_agreement` 781 to 789 s, of which its transistor loop took 444 to 466 s. The whole run took 2,206 s of wall time and 14,416 s of CPU on eight cores (from `/usr/bin/time` around `.ci/run`): 1,835 s for the modulator's rows and 349 s for its planted faults, beside 1,521 s and 484 s for the core's. The CI run of 15b99b2 took 1.49 to 1.74 s a clock and 6,019 s in all on the same circuits but the second integrator's Rz, so the host's own pace moves these figures by more than the circuits do. The run is within the 7,200 s that CI is given but not the 30 minutes that it aims at, and stands in `signoff/pending` as `ci_wall_time`.
 
 ### The drawn core alone (`signoff/core.toml`)
 

@@ -19,25 +19,25 @@ The feedback path does not depend on how long the quantizer takes to decide. A S
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
-| SNDR, -6 dBFS tone, 0 to 500 kHz | 66.8 | 67.5 | 68.6 | dB | ≥ 64 dB | model |
-| Model against transistor loop, DC test | 0.781 | 0.781 | 0.781 | % FS | ≤ 1.5 % FS | extracted |
+| SNDR, -6 dBFS tone, 0 to 500 kHz | 67.3 | 68.2 | 68.2 | dB | ≥ 64 dB | model |
+| Model against transistor loop, DC test | 0 | 0.781 | 0.781 | % FS | ≤ 1.5 % FS | extracted |
 | DC error from ideal, 256 clocks, untrimmed | 0.781 | 0.781 | 1.56 | % FS | ≤ 4.5 % FS | extracted |
 | Supply power while converting, 1.8 V, 27 C | 1.97 | 1.97 | 1.97 | mW | ≤ 2.0 mW | extracted |
 | Input-referred noise, 1 Hz to 500 kHz, 125 C | 28.7 | 30.1 | 31.3 | uV | ≤ 35 uV | schematic |
 | Full-scale error | 0.51 | 0.51 | 0.51 | % | ≥ -1.0 and ≤ 1.0 % | extracted |
 | Front-end HD3 at -6 dBFS | -90.3 | -82.7 | -76.9 | dBc | ≤ -75 dBc | schematic |
 | DAC charge change, 0.1 to 50 mV overdrive | 4.14e-05 | 0.000128 | 0.000616 | % | ≤ 0.5 % | extracted |
-| Start-up, integrator common modes within 10 mV | 1.48 | 1.73 | 1.81 | us | ≤ 2.0 us | extracted |
+| Start-up, integrator common modes within 10 mV | 1.5 | 1.75 | 1.81 | us | ≤ 2.0 us | extracted |
 | CMFB1 phase margin | 60.7 | 64.6 | 66.9 | deg | ≥ 50 deg | schematic |
-| CMFB2 phase margin | 87.6 | 91.5 | 95.8 | deg | ≥ 50 deg | extracted |
+| CMFB2 phase margin | 88.4 | 92.5 | 97.1 | deg | ≥ 50 deg | extracted |
 | DAC bias loop phase margin | 60.8 | 60.8 | 61.8 | deg | ≥ 50 deg | extracted |
 | DAC bias loop phase margin, ff, 1.98 V, -40 C | 54.2 | - | 54.2 | deg | ≥ 50 deg | extracted |
 | Decimator setup slack, slow corner, 5% derate | 5.42 | 5.42 | 5.42 | ns | ≥ 0 ns | routed |
 | Decimator hold slack, fast corner, 5% derate | 0.228 | 0.228 | 0.228 | ns | ≥ 0 ns | routed |
 
-Min and Max are the least and greatest figures over the three CI corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, high R and C; ff_hot: ff, 1.98 V, 125 C, low R and C), Typ is the tt figure, the noise row takes each corner at 125 C, and the second bias-loop row is ff_hot moved to -40 C. Where a bench prints a figure more than once at a corner, as `bias_loop` does for the master loop with rst high and low, the worse one is taken. Every figure comes from one CI run, `.ci/run` with an empty HOME on a clean clone of commit 15b99b2 with no other simulation on the host, which holds this revision's circuits, benches, model and logic, read from the logs of its finished runs with `python3 tools/results_table.py signoff/gyrerail.toml build/signoff/gyrerail --runs --keys ...`. The Source column says what each figure was simulated on: the model (with parameters from that corner's block runs, which use the extracted core), the extracted core (with the other blocks as schematics), the schematics alone, the RTL, or the routed decimator.
+Min and Max are the least and greatest figures over the three CI corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, high R and C; ff_hot: ff, 1.98 V, 125 C, low R and C), Typ is the tt figure, the noise row takes each corner at 125 C, and the second bias-loop row is ff_hot moved to -40 C. Where a bench prints a figure more than once at a corner, as `bias_loop` does for the master loop with rst high and low, the worse one is taken. Every figure comes from one CI run, `.ci/run` with an empty HOME on a clean clone of commit b701eb2 with no other simulation on the host, which holds this revision's circuits, benches, model and logic, read from the logs of its finished runs with `python3 tools/results_table.py signoff/gyrerail.toml build/signoff/gyrerail --runs --keys ...`. The Source column says what each figure was simulated on: the model (with parameters from that corner's block runs, which use the extracted core), the extracted core (with the other blocks as schematics), the schematics alone, the RTL, or the routed decimator.
 
-SQNR, the model's figure with its noise off, reads 70.2, 69.1 and 69.3 dB at tt, ss_cold and ff_hot (`make spectrum_blocks` on commit 6c89ad8), so the loop's own noise shaping leaves room for the front end's noise at every corner. The transistor loop's own SNDR is given under Transistor spectrum, at the CI corners and at ff, 1.98 V, -40 C with low R and C, where Rz C2/T is 1.46 and o1 swings most. Rz C2/T is lowest, 1.43, at ss, 1.62 V, -40 C with low R and C, where no spectrum has been run. The model reads 67.77 dB of SNDR (68.30 dB of SQNR) there (`make spectrum_blocks CORNER=ff_cold`).
+SQNR, the model's figure with its noise off, reads 70.2, 69.1 and 69.3 dB at tt, ss_cold and ff_hot (the CI run named above; `make spectrum_blocks` on 6c89ad8 read the same), so the loop's own noise shaping leaves room for the front end's noise at every corner. The transistor loop's own SNDR is given under Transistor spectrum, at the CI corners and at ff, 1.98 V, -40 C with low R and C, where Rz C2/T is 1.46 and o1 swings most. Rz C2/T is lowest, 1.43, at ss, 1.62 V, -40 C with low R and C, where no spectrum has been run. The model reads 67.77 dB of SNDR (68.30 dB of SQNR) there (`make spectrum_blocks CORNER=ff_cold`).
 
 ## Pins
 
@@ -103,15 +103,15 @@ The `model` bench at each corner also prints the parameters that it took from it
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SNDR, -6 dBFS (dB) | 67.5 | 68.6 | 66.8 |
-| SQNR, noise off (dB) | 69.0 | 70.2 | 68.6 |
+| SNDR, -6 dBFS (dB) | 68.2 | 67.6 | 67.3 |
+| SQNR, noise off (dB) | 70.2 | 69.1 | 69.3 |
 | Transconductor Gm (µS) | 375 | 347 | 403 |
 | Its HD3 at -6 dBFS, from the table (dBc) | -82.8 | -90.1 | -76.9 |
 | Second integrator gm (µS) | 122 | 118 | 125 |
 | C1 a side (pF) | 28.1 | 31.4 | 24.9 |
 | Rout C1/T | 947 | 882 | 829 |
-| Rz C2/T | 1.75 | 2.16 | 1.41 |
-| Rz Co2/T | 0.021 | 0.024 | 0.018 |
+| Rz C2/T | 1.96 | 2.42 | 1.57 |
+| Rz Co2/T | 0.023 | 0.027 | 0.020 |
 | Rout C2/T | 580 | 565 | 554 |
 | Charge of a one (pC) | 1.764 | 1.608 | 1.934 |
 | One after one (%) | 0.063 | 0.045 | 0.069 |
@@ -124,7 +124,7 @@ The `model` bench at each corner also prints the parameters that it took from it
 | Full scale (V) | 0.3000 | 0.2961 | 0.3066 |
 | Input noise at the corner's temperature (µV rms) | 23.5 | 22.1 | 25.5 |
 | DAC reference noise on the charge (ppm rms) | 28.5 | 27.0 | 30.0 |
-| Bitstream mean gap to the transistor loop (% FS) | 0.781 | 0.781 | 0.781 |
+| Bitstream mean gap to the transistor loop (% FS) | 0.781 | 0.781 | 0 |
 
 ## Decimator
 
@@ -133,7 +133,6 @@ The `model` bench at each corner also prints the parameters that it took from it
 ## Limitations
 
 - At ss, 1.62 V, 125 C with high R and C, a crossing outside CI, the integrators' common modes settle in 2.52 µs and the core's charge share reads 0.9725 (`doc/crossings.md`, last `make crossings` run).
-- The model's SNDR does not meet the 68 dB stretch figure at tt, where it is judged: 67.5 dB. The trip points that the model now takes at `q` differ by 0.27 mV between a one after a zero and a zero after a one, where one latch offset stood before.
 - Noise figures are estimates from `.noise` of the DAC held split and steered, because ngspice has no periodic noise analysis and its devices are silent in transient. The model's noise is a seeded sequence shaped to those spectra.
 - The model holds no latch noise and no clamping of the integrator states beyond the ends of its transfer tables. The charge of a zero after a zero is taken to carry the same error as a one after a one.
 - The model switches a late decision's DAC current when `q` settles, about 0.7 ns before the transistors' DAC current does, so it would be optimistic where decisions are late. On the present chain none is late at the CI corners (its late band is empty at tt, ss_cold and ff_hot).
@@ -154,6 +153,8 @@ From `make spectrum` on the circuits of commit 6c89ad8 (extracted core; model an
 | ff_cold (ff, 1.98 V, -40 C, low R and C) | 67.51 / 67.11 / 63.95 / 65.56 | 65.80 | 23.2 at -40 C | 65.07 | 69.69 |
 
 The transistor loop misses the 64 dB of SNDR at ss, 1.62 V, -40 C with high R and C, where it reads 60.51 dB (63.04 dB on the same records with the earlier, shorter Rz, which missed 64 dB at ff, 1.98 V, -40 C with 61.14 dB). The model is above the transistor loop at every corner on the same records: by 5.36 dB at tt, 7.17 dB at ss_cold, 1.78 dB at ff_hot and 3.89 dB at ff, 1.98 V, -40 C, so the model's SNDR figures in the table above overstate the loop's by as much.
+
+The plot below is the ss_cold record at 0 degrees of those runs, the weakest of the sixteen, beside the noiseless ss_cold model on the same record (`doc/plots/make_plots.py --spectrum` on that record's run folder).
 
 ![Transistor loop against the model](plots/spectrum_compare.png)
 
