@@ -103,7 +103,7 @@ These are the runs of `make spectrum` on the circuits of commit 6c89ad8 (extract
 | ff_hot (ff, 1.98 V, 125 C, low R and C) | 68.29 / 67.92 / 68.51 / 66.59 | 67.76 | 28.7 at 125 C | 66.19 | 69.54 |
 | ff_cold (ff, 1.98 V, -40 C, low R and C) | 67.51 / 67.11 / 63.95 / 65.56 | 65.80 | 23.2 at -40 C | 65.07 | 69.69 |
 
-The transistor loop misses 64 dB at ss, 1.62 V, -40 C: 60.51 dB, with HD2 and HD3 up to -63 and -61 dBc. At the other three it reads 64.57 to 66.19 dB, with 0.57 dB to spare at tt. Its SQNR misses the project's own 66 dB at tt and ff_cold as well, and the noiseless model reads 1.78 to 7.17 dB above the loop on the same records at every corner, so the model that signs off the SNDR row is optimistic, most at ss_cold; all three stand in `signoff/pending`. With Rz at 1.67 kOhm, before the present Rz, the loop read 61.14 dB at ff_cold (61.42 dB of SQNR, the model 4.09 dB above it). At ss_cold the loop with Rz at 1.67 kOhm read 62.45 / 65.83 / 64.83 / 62.15 dB on the same records, 63.55 dB pooled and 63.04 dB with the same 24.9 uV (`make spectrum`'s loop run on commit 849fab3), so it missed 64 dB there before as well, and the present Rz costs it about 2.5 dB while it gains 3.9 dB at ff_cold. Four records of 2,048 clocks are few: single records at one corner spread by up to 6 dB.
+The transistor loop misses 64 dB at ss, 1.62 V, -40 C: 60.51 dB, with HD2 and HD3 up to -63 and -61 dBc. At the other three it reads 64.57 to 66.19 dB, with 0.57 dB to spare at tt. Its SQNR misses the project's own 66 dB at tt and ff_cold as well, and the noiseless model reads 1.78 to 7.17 dB above the loop on the same records at every corner, so the model that signs off the SNDR row is optimistic, most at ss_cold; all three stand in `signoff/pending`. With Rz at 1.67 kOhm, before the present Rz, the loop read on the same records (`make spectrum`'s loop runs on commit 849fab3, with the present circuit's noise figures) 63.88 dB at tt (64.60 dB of SQNR), 63.04 dB at ss_cold (63.55 dB), 64.88 dB at ff_hot (65.99 dB) and 61.14 dB at ff_cold (61.42 dB): it missed 64 dB at three of the four. The present Rz gains 0.7, 1.3 and 3.9 dB at tt, ff_hot and ff_cold and costs about 2.5 dB at ss_cold. Four records of 2,048 clocks are few: single records at one corner spread by up to 6 dB.
 
 ## Tools
 

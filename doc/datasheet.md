@@ -152,7 +152,7 @@ From `make spectrum` on the circuits of commit 6c89ad8 (extracted core; model an
 | ff_hot (ff, 1.98 V, 125 C, low R and C) | 68.29 / 67.92 / 68.51 / 66.59 | 67.76 | 28.7 at 125 C | 66.19 | 69.54 |
 | ff_cold (ff, 1.98 V, -40 C, low R and C) | 67.51 / 67.11 / 63.95 / 65.56 | 65.80 | 23.2 at -40 C | 65.07 | 69.69 |
 
-The transistor loop misses the 64 dB of SNDR at ss, 1.62 V, -40 C with high R and C, where it reads 60.51 dB (63.04 dB on the same records with the earlier, shorter Rz, which missed 64 dB at ff, 1.98 V, -40 C with 61.14 dB). The model is above the transistor loop at every corner on the same records: by 5.36 dB at tt, 7.17 dB at ss_cold, 1.78 dB at ff_hot and 3.89 dB at ff, 1.98 V, -40 C, so the model's SNDR figures in the table above overstate the loop's by as much.
+The transistor loop misses the 64 dB of SNDR at ss, 1.62 V, -40 C with high R and C, where it reads 60.51 dB. With the earlier, shorter Rz the same records read 63.88, 63.04, 64.88 and 61.14 dB at tt, ss_cold, ff_hot and ff, 1.98 V, -40 C. The model is above the transistor loop at every corner on the same records: by 5.36 dB at tt, 7.17 dB at ss_cold, 1.78 dB at ff_hot and 3.89 dB at ff, 1.98 V, -40 C, so the model's SNDR figures in the table above overstate the loop's by as much.
 
 The plot below is the ss_cold record at 0 degrees of those runs, the weakest of the sixteen, beside the noiseless ss_cold model on the same record (`doc/plots/make_plots.py --spectrum` on that record's run folder).
 

@@ -327,7 +327,7 @@ Attempts, each run at ff_cold with the four records:
 
 1. Rz 2.0 kOhm (Rz C2 = 2.10 T): 63.84, 67.31, 64.08 and 63.42 dB, 64.42 dB pooled, 63.88 dB of SNDR. Rz C_o2/T then read 0.0320 at ss, 1.62 V, 125 C, high R and C, above the 0.03 of `integrator2_zero_pole`. Not kept.
 2. Rz 1.84 kOhm and ten C2 units (Rz C2 = 2.14 T), which kept Rz C_o2/T at 0.0293 there: `startup` read 2.11 us at ss_cold and 1.98 us at tt, because o2's common mode settles later with more C2. Not kept; its spectra were stopped.
-3. Rz 1.87 kOhm with nine C2 units (Rz C2 = 1.96 T), kept: 67.51, 67.11, 63.95 and 65.56 dB, 65.80 dB pooled, 65.07 dB of SNDR with 23.2 uV. The same four records then read 64.57 dB of SNDR at tt, 66.19 dB at ff_hot and 60.51 dB at ss_cold, which misses 64 dB with HD2 and HD3 up to -63 and -61 dBc (`make spectrum` on commit 6c89ad8, the README's Transistor spectrum). At ss_cold the loop with Rz at 1.67 kOhm read 62.45, 65.83, 64.83 and 62.15 dB on the same records, 63.55 dB pooled and 63.04 dB of SNDR with the same noise (the spectrum bench on commit 849fab3), so it missed 64 dB there before as well; the present Rz lowers it by about 2.5 dB while it raises ff_cold by 3.9 dB, and the model, flat from Rz C2/T 2.2 to 2.6, does not show that fall. Rz was kept at 1.87 kOhm because it meets 64 dB at three of the four corners run, where Rz at 1.67 kOhm missed it at both corners run on the same records (ff_cold and ss_cold), and its worst corner (60.51 dB) is within 0.6 dB of the earlier worst (61.14 dB at ff_cold). Rz 1.87 kOhm, not 2.0, met ff_cold here, within the spread of four 2,048-clock records, whose single records spread by up to 6 dB at one corner.
+3. Rz 1.87 kOhm with nine C2 units (Rz C2 = 1.96 T), kept: 67.51, 67.11, 63.95 and 65.56 dB, 65.80 dB pooled, 65.07 dB of SNDR with 23.2 uV. The same four records then read 64.57 dB of SNDR at tt, 66.19 dB at ff_hot and 60.51 dB at ss_cold, which misses 64 dB with HD2 and HD3 up to -63 and -61 dBc (`make spectrum` on commit 6c89ad8, the README's Transistor spectrum). At ss_cold the loop with Rz at 1.67 kOhm read 62.45, 65.83, 64.83 and 62.15 dB on the same records, 63.55 dB pooled and 63.04 dB of SNDR with the same noise (the spectrum bench on commit 849fab3), so it missed 64 dB there before as well; the present Rz lowers it by about 2.5 dB while it raises ff_cold by 3.9 dB, and the model, flat from Rz C2/T 2.2 to 2.6, does not show that fall. On the same records Rz at 1.67 kOhm read 63.88 dB at tt and 64.88 dB at ff_hot (849fab3, with the present noise figures), so it missed 64 dB at tt, ss_cold and ff_cold. Rz was kept at 1.87 kOhm because it meets 64 dB at three of the four corners, gains 0.7, 1.3 and 3.9 dB at tt, ff_hot and ff_cold, and its worst corner (60.51 dB) is within 0.6 dB of the earlier worst (61.14 dB at ff_cold). Rz 1.87 kOhm, not 2.0, met ff_cold here, within the spread of four 2,048-clock records, whose single records spread by up to 6 dB at one corner.
 
 `integrator2_ac` at the CI corners and the crossings (schematic) then reads Rz C2/T from 1.43 (ss, 1.62 V, -40 C, low R and C) to 2.66 (ff, 1.98 V, 125 C, high R and C), and Rz C_o2/T at most 0.0299 (ss, 1.62 V, 125 C, high R and C). `startup` reads 1.813, 1.751 and 1.501 us at ss_cold, tt and ff_hot against 1.813, 1.735 and 1.485 us, and `cmfb2` 97.1, 92.5 and 88.4 degrees (`signoff sim signoff/gyrerail.toml startup cmfb2 --corner X`, extracted core). The model at ff_cold reads 67.77 dB of SNDR (68.30 dB of SQNR) against 64.87 dB before (`make spectrum_blocks CORNER=ff_cold`).
 
