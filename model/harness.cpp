@@ -59,7 +59,8 @@ int main(int argc, char** argv) {
     const long reset_clocks = static_cast<long>(number(arguments, "reset_clocks"));
     const long skip = static_cast<long>(number(arguments, "skip"));
     const double tone_hz = tone ? number(arguments, "tone_bin") / (record * PERIOD) : 0.0;
-    // the tone's phase at time zero, in degrees, as the spectrum bench's tone_phase
+    // the tone's phase at time zero, the first rising edge, in degrees; the spectrum bench's tone_phase is
+    // taken 1 ns before its first rising edge, 0.06 degrees earlier at 156.25 kHz
     const double phase = arguments.count("tone_phase") ? number(arguments, "tone_phase") * PI / 180.0 : 0.0;
     if (record < 1 || reset_clocks < 1 || skip < 0) {
         std::fprintf(stderr, "harness: record, reset_clocks or skip out of range\n");

@@ -315,7 +315,7 @@ The model takes the deck's settling time as the moment the window switches, and 
 
 ## Transistor loop at ff, 1.98 V, -40 C
 
-**Loop SNDR at ff, 1.98 V, -40 C, low R and C.** With Rz 1.67 kOhm and nine C2 units (Rz C2 = 1.75 T), `make spectrum CORNER=ff_cold` (four records of 2,048 counted clocks of a -6 dBFS tone at 156.25 kHz, starting phases 0, 90, 180 and 270 degrees, extracted core) read 63.23, 57.69, 63.36 and 66.14 dB of SQNR, 61.42 dB pooled, and 61.14 dB of SNDR with the 23.2 uV of input noise that `.noise` gives at that crossing, against 64 dB. HD2 and HD3 reached -61 dBc on one record. The noiseless model read 65.51 dB on the same records. Rz C2/T is 1.30 there, the lowest of the crossings, and o1 swings most. The SNDR row judges the model, which was 4.1 dB optimistic there, and no bench ran a transistor spectrum at a crossing, so the CI runs passed.
+**Loop SNDR at ff, 1.98 V, -40 C, low R and C.** With Rz 1.67 kOhm and nine C2 units (Rz C2 = 1.75 T), `make spectrum CORNER=ff_cold` (four records of 2,048 counted clocks of a -6 dBFS tone at 156.25 kHz, starting phases 0, 90, 180 and 270 degrees, extracted core) read 63.23, 57.69, 63.36 and 66.14 dB of SQNR, 61.42 dB pooled, and 61.14 dB of SNDR with the 23.2 uV of input noise that `.noise` gives at that crossing, against 64 dB. HD2 and HD3 reached -61 dBc on one record. The noiseless model read 65.51 dB on the same records. Rz C2/T is 1.30 there (about 1.28 at ss, 1.62 V, -40 C, low R and C, scaled from the present Rz's `integrator2_ac` run there; no spectrum was run at that crossing), and o1 swings most. The SNDR row judges the model, which was 4.1 dB optimistic there, and no bench ran a transistor spectrum at a crossing, so the CI runs passed.
 
 What was run to find the cause:
 
