@@ -25,20 +25,21 @@ layout:
 crossings:
 	python3 crossings/run_crossings.py
 
-# run the transistor loop with the extracted core for four 2,048-clock records of a -6 dBFS tone at bin 5
+# run the transistor loop with the extracted core for eight 2,048-clock records of a -6 dBFS tone at bin 5
 # (156.25 kHz), one at each starting phase of TONE_PHASES, at one corner (CORNER, tt by default), outside
 # CI, and the model and noise benches at that corner beside it (make -j2 spectrum); pool the records in
-# power, add the input noise, and hold the SNDR to 64 dB and the noiseless model to 1.5 dB of the loop
-TONE_PHASES ?= 0,90,180,270
+# power, add the input noise, and hold the SNDR to 64 dB and the noiseless model to 1.5 dB of the loop.
+# CORNER=ss_cold_half_step runs ss_cold at half the deck's maximum step, to check that the step has converged.
+TONE_PHASES ?= 0,45,90,135,180,225,270,315
 spectrum: spectrum_loop spectrum_blocks
 	python3 tools/spectrum_compare.py --model build/spectrum_model_$(CORNER)/spec/model/$(CORNER) \
 		--noise build/spectrum_noise_$(CORNER)/spec/noise/$(CORNER)_temp_* build/spectrum_$(CORNER)/spec/spectrum/$(CORNER)_*
 
 spectrum_loop: layout
-	signoff sim spectrum/gyrerail.toml spectrum --corner $(CORNER) --samples 0 --at tone_phase=$(TONE_PHASES) -j 4 --out build/spectrum_$(CORNER)
+	signoff sim spectrum/gyrerail.toml spectrum --corner $(CORNER) --samples 0 --at tone_phase=$(TONE_PHASES) -j $(CORES) --out build/spectrum_$(CORNER)
 
 # the noise bench at the corner's own temperature (its row takes 125 C)
-NOISE_TEMP = $(if $(filter %_cold,$(CORNER)),-40,$(if $(filter %_hot,$(CORNER)),125,27))
+NOISE_TEMP = $(if $(findstring _cold,$(CORNER)),-40,$(if $(findstring _hot,$(CORNER)),125,27))
 spectrum_blocks: layout
 	signoff sim spectrum/gyrerail.toml model --corner $(CORNER) --samples 0 -j 1 --out build/spectrum_model_$(CORNER)
 	signoff sim spectrum/gyrerail.toml noise --corner $(CORNER) --samples 0 --at temp=$(NOISE_TEMP) -j 1 --out build/spectrum_noise_$(CORNER)

@@ -326,3 +326,8 @@ Later findings
      - Serious
      - Rz C2 = 1.96 T.
      - ``make spectrum`` at four corners.
+   * - 33
+     - ``make spectrum`` ran Gear, trtol 20, 0.5 ns steps, and read ss_cold 6.5 dB low with HD2 and HD3 near -62 dBc.
+     - Moderate
+     - Trapezoidal rule, 25 ps maximum step.
+     - ``make spectrum CORNER=ss_cold_half_step``.

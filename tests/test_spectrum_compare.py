@@ -5,6 +5,8 @@ import sys
 import tempfile
 import unittest
 
+import numpy as np
+
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import spectrum_compare  # noqa: E402
 
@@ -70,6 +72,24 @@ class NoiseTest(unittest.TestCase):
         self.assertAlmostEqual(spectrum_compare.with_noise_db(59.5, 23.2), 59.32, places=2)
         self.assertAlmostEqual(spectrum_compare.with_noise_db(200.0, 23.2), 10 * math.log10(0.01125 / 23.2e-6 ** 2),
                                places=6)
+
+
+class SpreadTest(unittest.TestCase):
+    def test_spread_of_two_records(self):
+        print("checking the pooled figure's standard error against one worked by hand")
+        # one tone at bin 5 with the same noise at powers P and 3P, far above the window's leakage of the
+        # tone: the mean is 2P and its standard error P, which is 10/ln(10)/2 = 2.171 dB
+        count = 2048
+        tone = 0.5 * np.sin(2 * np.pi * 5 * np.arange(count) / count)
+        noise = np.random.default_rng(1).normal(0.0, 0.05, count)
+        records = [tone + noise, tone + math.sqrt(3) * noise]
+        self.assertAlmostEqual(spectrum_compare.pooled_spread_db(records, [5, 5]), 10 / math.log(10) / 2, places=3)
+        self.assertAlmostEqual(spectrum_compare.pooled_spread_db([tone + noise] * 3, [5, 5, 5]), 0.0, places=9)
+
+    def test_one_record_fails(self):
+        print("checking that a spread of one record is refused")
+        with self.assertRaises(ValueError):
+            spectrum_compare.pooled_spread_db([np.zeros(2048)], [5])
 
 
 if __name__ == "__main__":

@@ -71,6 +71,20 @@ def with_noise_db(sqnr_db, noise_uv):
     return -10 * np.log10(10 ** (-sqnr_db / 10) + (noise_uv * 1e-6) ** 2 / tone_power)
 
 
+def pooled_spread_db(records, tone_bins):
+    """Return one standard error, in dB, of a pooled figure from the spread of the records' in-band noise.
+
+    The noise and distortion power of each record is one draw; the pooled figure takes their mean, whose
+    standard error is their sample deviation over the square root of their count.
+    """
+    if len(records) < 2 or len(records) != len(tone_bins):
+        raise ValueError("give one tone bin for each record, and at least two records")
+    noise = np.array([spectrum.band_powers(record, CLOCK_HZ, BAND_HZ, tone_bin)[1]
+                      for record, tone_bin in zip(records, tone_bins)])
+    error = np.std(noise, ddof=1) / np.sqrt(len(noise))
+    return 10 / np.log(10) * error / np.mean(noise)
+
+
 def run_model(model_folder, settings, tone_bin, output):
     """Run the model built by a model bench run on one record; return its noiseless bits."""
     binary = os.path.join(model_folder, "obj_dir", "model_run")
@@ -126,6 +140,7 @@ def main(argv):
     loop_sndr = with_noise_db(loop_sqnr, noise_uv)
     print(f"records = {len(loops)}")
     print(f"loop_sqnr_db = {loop_sqnr:.4g}")
+    print(f"loop_sqnr_standard_error_db = {pooled_spread_db(loops, bins):.3g}")
     print(f"input_noise_uv_rms = {noise_uv:.4g}")
     print(f"loop_sndr_db = {loop_sndr:.4g}")
     print(f"model_sqnr_db = {model_sqnr:.4g}")

@@ -1,6 +1,6 @@
 # Gyrerail
 
-Gyrerail is a second-order continuous-time delta-sigma modulator on SKY130 for on-die rail and current-sense telemetry. It converts a ±0.3 V differential input at 0.9 V common mode, driven from a 1 kΩ differential source, into a one-bit stream at 64 MHz, for 64 dB SNDR over 500 kHz from 1.62 V to 1.98 V and from -40 C to 125 C, in at most 2.0 mW. The transistor loop misses that SNDR at ss, 1.62 V, -40 C, where it reads 60.5 dB (see Transistor spectrum).
+Gyrerail is a second-order continuous-time delta-sigma modulator on SKY130 for on-die rail and current-sense telemetry. It converts a ±0.3 V differential input at 0.9 V common mode, driven from a 1 kΩ differential source, into a one-bit stream at 64 MHz, for 64 dB SNDR over 500 kHz from 1.62 V to 1.98 V and from -40 C to 125 C, in at most 2.0 mW.
 
 Its feedback path is insensitive to latch metastability. A StrongARM latch decides, a master-slave flip-flop retimes the decision, and a return-to-zero current-steering DAC is gated to the second half of each clock period, after the flip-flop has settled. The charge of each DAC pulse therefore does not depend on how long the latch took to resolve, as long as the flip-flop settles before the window opens. The chain is built so that it does at every corner: the latch's cross-coupled pairs and the inverters after it are LVT devices, and the flip-flop is made of clocked inverters, so that even a decision 10 nV from the chain's own trip point is within 10% of its rail at `q` more than 0.3 ns before the window opens (`core_late_decision`).
 
@@ -68,7 +68,7 @@ Every figure below comes from one CI run, `.ci/run` with an empty HOME on a clea
 | `bias_phase_margin_cold` | ≥ 50 deg | - | - | - | 54.2 at ff_hot temp=-40 | extracted |
 | `o1_swing_cold` | ≤ 120 mV | - | - | - | 85.1 at ff_hot temp=-40 | extracted |
 
-Every row is met, and both configurations end SIGNOFF PASS with both planted faults of each caught. Where a bench prints a row's figure more than once at a corner, the table gives the worse one: the master loop's margin with rst low, and the switch rail's at its reset load. The quantizer chain settles every decision at `q` before the DAC window opens at every corner, so the switch rail's excursion at ss_cold now reads 6.3 mV (34.7 mV on the chain before). The stretch row `model_sndr_typical` reads 68.2 dB at tt against its 68 dB; it is printed only. The model's SNDR rows overstate the transistor loop's, which `make spectrum` measures: see Transistor spectrum. The model's rows take their parameters from the `model` and `model_agreement` benches' own block runs at each corner, which simulate the extracted core, and the agreement rows compare the model with the transistor loop with the extracted core over the same 256 clocks from reset. With its noise off the model reads 70.2, 69.1 and 69.3 dB of SQNR at tt, ss_cold and ff_hot.
+Every row is met, and both configurations end SIGNOFF PASS with both planted faults of each caught. Where a bench prints a row's figure more than once at a corner, the table gives the worse one: the master loop's margin with rst low, and the switch rail's at its reset load. The quantizer chain settles every decision at `q` before the DAC window opens at every corner, so the switch rail's excursion at ss_cold now reads 6.3 mV (34.7 mV on the chain before). The stretch row `model_sndr_typical` reads 68.2 dB at tt against its 68 dB; it is printed only. The model's SNDR rows read 1.8 to 2.2 dB above the transistor loop's at tt and ff_hot, which `make spectrum` measures: see Transistor spectrum. The model's rows take their parameters from the `model` and `model_agreement` benches' own block runs at each corner, which simulate the extracted core, and the agreement rows compare the model with the transistor loop with the extracted core over the same 256 clocks from reset. With its noise off the model reads 70.2, 69.1 and 69.3 dB of SQNR at tt, ss_cold and ff_hot.
 
 The decks that signoff runs print ngspice's own process CPU (`cpu_s`, user plus system, read from `/proc` by the deck before it ends) and its elapsed time (`wall_s`), and the loop benches also print `cpu_s_per_clock`; the model benches print the CPU of their block runs, of the model and of their transistor loop. CI prints these at the end of its log, beside the run's wall time and the CPU of the whole run. In the CI run above the loop with the extracted core took 0.51 to 0.60 s of CPU a clock and the schematic loop 0.32 s, with eight to ten runs on eight cores; the `model` bench took 322 to 349 s of CPU a corner and `model_agreement` 781 to 789 s, of which its transistor loop took 444 to 466 s. The whole run took 2,206 s of wall time and 14,416 s of CPU on eight cores (from `/usr/bin/time` around `.ci/run`): 1,835 s for the modulator's rows and 349 s for its planted faults, beside 1,521 s and 484 s for the core's. The CI run of 15b99b2 took 1.49 to 1.74 s a clock and 6,019 s in all on the same circuits but the second integrator's Rz, so the host's own pace moves these figures by more than the circuits do. The run is within the 7,200 s that CI is given but not the 30 minutes that it aims at, and stands in `signoff/pending` as `ci_wall_time`.
 
@@ -92,18 +92,18 @@ The core is 196 by 295 um (57,883 um²), drawn by `layout/core.py`. signoff's DR
 
 ### Transistor spectrum
 
-`make spectrum CORNER=X` runs, outside CI, the transistor loop with the extracted core for four records of 2,048 counted clocks of a -6 dBFS tone at 156.25 kHz (bin 5, so that HD2 and HD3 fall in the band), one at each starting phase of 0, 90, 180 and 270 degrees, after 64 reset clocks and 128 settling clocks (`make -j2 spectrum` runs the model and noise benches at the corner beside them). It pools the tone and the in-band noise and distortion in power over the four records, adds the input noise that the noise bench gives at the corner's own temperature, and holds the SNDR to the specification's 64 dB. It also runs the noiseless model built by the corner's model bench on the same records, and holds the loop's own SQNR to 66 dB and the model to at most 1.5 dB above the loop, bars of the project's own. The transistors are silent in transient, so the records hold no device noise.
+`make spectrum CORNER=X` runs, outside CI, the transistor loop with the extracted core for records of 2,048 counted clocks of a -6 dBFS tone at 156.25 kHz (bin 5, so that HD2 and HD3 fall in the band), one at each starting phase of `TONE_PHASES` (eight, 0 to 315 degrees in steps of 45, by default), after 64 reset clocks and 128 settling clocks (`make -j2 spectrum` runs the model and noise benches at the corner beside them). The deck integrates with the trapezoidal rule at ngspice's default truncation tolerance, chgtol = 1e-15 and a 25 ps maximum step. Halving that step at ss_cold moves the change of o1 over each clock by 0.0073% of a full-scale DAC step rms, under the 0.02% of full scale rms that 64 dB at -6 dBFS leaves for all in-band error (`doc/design_notes.md`, Integration settings of the spectrum deck); `make spectrum CORNER=ss_cold_half_step` runs the bench at half the step, about 6,000 s of CPU a record, and has not been run in full. It pools the tone and the in-band noise and distortion in power over the records, prints one standard error of the pooled figure from the records' spread, adds the input noise that the noise bench gives at the corner's own temperature, and holds the SNDR to the specification's 64 dB. It also runs the noiseless model built by the corner's model bench on the same records, and holds the loop's own SQNR to 66 dB and the model to at most 1.5 dB above the loop, bars of the project's own. The transistors are silent in transient, so the records hold no device noise.
 
-These are the runs of `make spectrum` on the circuits of commit 6c89ad8 (extracted core; the model and noise from `make spectrum_blocks` at each corner on the same circuits):
+These are the runs of `make spectrum`'s bench on this revision's circuits (extracted core; the model and noise benches at each corner on the same circuits), eight records at ss_cold and four, at 0, 90, 180 and 270 degrees, at the other corners:
 
-| Corner | Records, SQNR at 0 / 90 / 180 / 270 degrees (dB) | Pooled SQNR (dB) | Input noise (uV rms) | SNDR (dB) | Noiseless model, same records (dB) |
+| Corner | Records, SQNR in order of starting phase (dB) | Pooled SQNR (dB) | Input noise (uV rms) | SNDR (dB) | Noiseless model, same records (dB) |
 |---|---|---|---|---|---|
-| tt (1.8 V, 27 C) | 67.06 / 65.15 / 69.16 / 62.84 | 65.44 | 26.6 at 27 C | 64.57 | 70.80 |
-| ss_cold (ss, 1.62 V, -40 C, high R and C) | 58.57 / 61.14 / 61.90 / 62.76 | 60.79 | 24.9 at -40 C | 60.51, misses 64 | 67.96 |
-| ff_hot (ff, 1.98 V, 125 C, low R and C) | 68.29 / 67.92 / 68.51 / 66.59 | 67.76 | 28.7 at 125 C | 66.19 | 69.54 |
-| ff_cold (ff, 1.98 V, -40 C, low R and C) | 67.51 / 67.11 / 63.95 / 65.56 | 65.80 | 23.2 at -40 C | 65.07 | 69.69 |
+| tt (1.8 V, 27 C) | 74.38 / 68.21 / 68.03 / 67.61 | 68.88 ± 1.05 | 26.6 at 27 C | 67.16 | 70.80 |
+| ss_cold (ss, 1.62 V, -40 C, high R and C) | 69.27 / 66.39 / 70.83 / 73.33 / 68.52 / 66.90 / 66.05 / 71.67 | 68.47 ± 0.83 | 24.9 at -40 C | 67.05 | 68.04 |
+| ff_hot (ff, 1.98 V, 125 C, low R and C) | 65.67 / 69.60 / 67.49 / 67.65 | 67.38 ± 0.79 | 28.7 at 125 C | 65.92 | 69.54 |
+| ff_cold (ff, 1.98 V, -40 C, low R and C) | 68.46 / 66.53 / 68.60 / 68.34 | 67.89 ± 0.54 | 23.2 at -40 C | 66.77 | 69.69 |
 
-The transistor loop misses 64 dB at ss, 1.62 V, -40 C: 60.51 dB, with HD2 and HD3 up to -63 and -61 dBc. At the other three it reads 64.57 to 66.19 dB, with 0.57 dB to spare at tt. Its SQNR misses the project's own 66 dB at tt and ff_cold as well, and the noiseless model reads 1.78 to 7.17 dB above the loop on the same records at every corner, so the model that signs off the SNDR row is optimistic, most at ss_cold; all three stand in `signoff/pending`. With Rz at 1.67 kOhm, before the present Rz, the loop read on the same records (`make spectrum`'s loop runs on commit 849fab3, with the present circuit's noise figures) 63.88 dB at tt (64.60 dB of SQNR), 63.04 dB at ss_cold (63.55 dB), 64.88 dB at ff_hot (65.99 dB) and 61.14 dB at ff_cold (61.42 dB): it missed 64 dB at three of the four. The present Rz gains 0.7, 1.3 and 3.9 dB at tt, ff_hot and ff_cold and costs about 2.5 dB at ss_cold. Four records of 2,048 clocks are few: single records at one corner spread by up to 6 dB.
+The transistor loop meets 64 dB at all four corners, with 65.92 dB at ff_hot the least, 1.9 dB to spare; the records' spread leaves each pooled figure about ±0.5 to ±1.1 dB uncertain. Its SQNR meets the project's own 66 dB at each. The noiseless model reads 1.92, 2.15 and 1.80 dB above the loop on the same records at tt, ff_hot and ff_cold, over the project's 1.5 dB, and 0.43 dB below it at ss_cold, so the model that signs off the SNDR row is about 2 dB optimistic at three corners; that stands in `signoff/pending`.
 
 ## Tools
 
@@ -121,7 +121,7 @@ and you run the project's own tests followed by the whole sign-off with
 
     make test
 
-`make test` draws the core (`make layout`, into `build/layout/core.gds`), then runs `signoff run signoff/core.toml` (the drawn core alone) beside `signoff run signoff/gyrerail.toml` (the modulator, with the core's extraction), and fails if either fails. `make bench BENCH=noise CORNER=ss_cold` runs one bench at one corner while you design; a bench that instantiates the core needs `make layout` first. `make crossings` runs each block's shortest bench at the corner crossings, outside CI, and writes `doc/crossings.md`. `make spectrum CORNER=ss_cold` runs the transistor loop with the extracted core for four records of 4,096 counted clocks of a -6 dBFS tone at four tone bins at one corner (tt by default), outside CI, and the noiseless model of the last sign-off run's `model` bench at that corner on the same records. `make plots` makes the datasheet's plots from the last sign-off runs. CI runs `.ci/run`, which installs what it needs, runs `make test`, and prints `signoff/pending`, each loop run's process CPU per clock, and its own wall time and total CPU.
+`make test` draws the core (`make layout`, into `build/layout/core.gds`), then runs `signoff run signoff/core.toml` (the drawn core alone) beside `signoff run signoff/gyrerail.toml` (the modulator, with the core's extraction), and fails if either fails. `make bench BENCH=noise CORNER=ss_cold` runs one bench at one corner while you design; a bench that instantiates the core needs `make layout` first. `make crossings` runs each block's shortest bench at the corner crossings, outside CI, and writes `doc/crossings.md`. `make spectrum CORNER=ss_cold` runs the transistor loop with the extracted core for eight records of 2,048 counted clocks of a -6 dBFS tone at one corner (tt by default), outside CI, beside the model and noise benches at that corner (see Transistor spectrum). `make plots` makes the datasheet's plots from the last sign-off runs. CI runs `.ci/run`, which installs what it needs, runs `make test`, and prints `signoff/pending`, each loop run's process CPU per clock, and its own wall time and total CPU.
 
 ## Ports
 

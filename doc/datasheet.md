@@ -6,7 +6,7 @@ The feedback path does not depend on how long the quantizer takes to decide. A S
 
 ## Features
 
-- 64 dB SNDR over 500 kHz for a -6 dBFS tone at every corner (model with parameters from the corner's block runs); the transistor loop misses it at ss, 1.62 V, -40 C, high R and C, with 60.5 dB (see Transistor spectrum)
+- 64 dB SNDR over 500 kHz for a -6 dBFS tone at every corner (model with parameters from the corner's block runs); the transistor loop with the extracted core meets it at tt, ss_cold, ff_hot and ff, 1.98 V, -40 C (see Transistor spectrum)
 - ±0.3 V differential full scale at 0.9 V common mode, from a 1 kΩ differential source
 - Metastability-insensitive feedback, with a DAC charge that varies by less than 0.5% from 0.1 mV to 50 mV of latch overdrive (extracted core)
 - Every decision settles at `q` at least 0.87 ns before the DAC window opens, even 10 nV from the quantizer chain's trip point, at every corner, and such a decision's charge is within 0.09% of a strong one's (`core_late_decision` and `core_late_charge`, extracted core alone)
@@ -137,24 +137,24 @@ The `model` bench at each corner also prints the parameters that it took from it
 - The model holds no latch noise and no clamping of the integrator states beyond the ends of its transfer tables. The charge of a zero after a zero is taken to carry the same error as a one after a one.
 - The model switches a late decision's DAC current when `q` settles, about 0.7 ns before the transistors' DAC current does, so it would be optimistic where decisions are late. On the present chain none is late at the CI corners (its late band is empty at tt, ss_cold and ff_hot).
 - A reset while converting must last 2.1 µs (see Reset and clock sequence).
-- The transistor loop reads 60.51 dB of SNDR at ss, 1.62 V, -40 C, high R and C, and misses 64 dB there (Transistor spectrum). The model, which the SNDR row judges, reads 1.78 to 7.17 dB above the transistor loop on the same records at the CI corners and at ff, 1.98 V, -40 C; the mechanism of that gap has not been isolated.
+- The model, which the SNDR row judges, reads 1.80 to 2.15 dB above the transistor loop on the same records at tt, ff_hot and ff, 1.98 V, -40 C (Transistor spectrum); the mechanism of that gap has not been isolated.
 
 ## Transistor spectrum
 
-`make spectrum CORNER=X` runs the transistor loop with the extracted core for four records of 2,048 counted clocks of a -6 dBFS tone at 156.25 kHz, so that HD2 and HD3 fall in the band, one at each starting phase of 0, 90, 180 and 270 degrees. The tone and the in-band noise and distortion are pooled in power over the four records, and the input noise of the noise bench at the corner's own temperature is added as power. The noiseless model of the corner's model bench runs the same records. The transistors are silent in transient, so the records hold no device noise.
+`make spectrum CORNER=X` runs the transistor loop with the extracted core for records of 2,048 counted clocks of a -6 dBFS tone at 156.25 kHz, so that HD2 and HD3 fall in the band, each starting at its own phase of the tone. The tone and the in-band noise and distortion are pooled in power over the records, and the input noise of the noise bench at the corner's own temperature is added as power. The noiseless model of the corner's model bench runs the same records. The deck integrates with the trapezoidal rule, chgtol = 1e-15 and a 25 ps maximum step; halving the step at ss_cold moves the change of o1 over each clock by 0.0073% of a full-scale DAC step rms. The transistors are silent in transient, so the records hold no device noise.
 
-From `make spectrum` on the circuits of commit 6c89ad8 (extracted core; model and noise benches from the same circuits at each corner):
+From `make spectrum`'s bench on this revision's circuits (extracted core; model and noise benches from the same circuits at each corner), eight records at ss_cold (0 to 315 degrees in steps of 45) and four at the other corners (0, 90, 180 and 270 degrees); ± is one standard error from the records' spread:
 
-| Corner | Records, SQNR at 0 / 90 / 180 / 270 degrees (dB) | Pooled SQNR (dB) | Input noise (uV rms) | SNDR (dB) | Noiseless model, same records (dB) |
+| Corner | Records, SQNR in order of starting phase (dB) | Pooled SQNR (dB) | Input noise (uV rms) | SNDR (dB) | Noiseless model, same records (dB) |
 |---|---|---|---|---|---|
-| tt (1.8 V, 27 C) | 67.06 / 65.15 / 69.16 / 62.84 | 65.44 | 26.6 at 27 C | 64.57 | 70.80 |
-| ss_cold (ss, 1.62 V, -40 C, high R and C) | 58.57 / 61.14 / 61.90 / 62.76 | 60.79 | 24.9 at -40 C | 60.51, misses 64 | 67.96 |
-| ff_hot (ff, 1.98 V, 125 C, low R and C) | 68.29 / 67.92 / 68.51 / 66.59 | 67.76 | 28.7 at 125 C | 66.19 | 69.54 |
-| ff_cold (ff, 1.98 V, -40 C, low R and C) | 67.51 / 67.11 / 63.95 / 65.56 | 65.80 | 23.2 at -40 C | 65.07 | 69.69 |
+| tt (1.8 V, 27 C) | 74.38 / 68.21 / 68.03 / 67.61 | 68.88 ± 1.05 | 26.6 at 27 C | 67.16 | 70.80 |
+| ss_cold (ss, 1.62 V, -40 C, high R and C) | 69.27 / 66.39 / 70.83 / 73.33 / 68.52 / 66.90 / 66.05 / 71.67 | 68.47 ± 0.83 | 24.9 at -40 C | 67.05 | 68.04 |
+| ff_hot (ff, 1.98 V, 125 C, low R and C) | 65.67 / 69.60 / 67.49 / 67.65 | 67.38 ± 0.79 | 28.7 at 125 C | 65.92 | 69.54 |
+| ff_cold (ff, 1.98 V, -40 C, low R and C) | 68.46 / 66.53 / 68.60 / 68.34 | 67.89 ± 0.54 | 23.2 at -40 C | 66.77 | 69.69 |
 
-The transistor loop misses the 64 dB of SNDR at ss, 1.62 V, -40 C with high R and C, where it reads 60.51 dB. With the earlier, shorter Rz the same records read 63.88, 63.04, 64.88 and 61.14 dB at tt, ss_cold, ff_hot and ff, 1.98 V, -40 C. The model is above the transistor loop at every corner on the same records: by 5.36 dB at tt, 7.17 dB at ss_cold, 1.78 dB at ff_hot and 3.89 dB at ff, 1.98 V, -40 C, so the model's SNDR figures in the table above overstate the loop's by as much.
+The transistor loop meets 64 dB of SNDR at every corner of the table, with 65.92 dB at ff_hot the least. The noiseless model reads 1.92 dB above the loop at tt, 2.15 dB at ff_hot and 1.80 dB at ff, 1.98 V, -40 C, and 0.43 dB below it at ss_cold, so the model's SNDR figures in the table above overstate the loop's by about 2 dB at those three corners.
 
-The plot below is the ss_cold record at 0 degrees of those runs, the weakest of the sixteen, beside the noiseless ss_cold model on the same record (`doc/plots/make_plots.py --spectrum` on that record's run folder).
+The plot below is the weakest of those records, ff_hot at 0 degrees (65.67 dB), beside the noiseless model at that corner on the same record (`doc/plots/make_plots.py --spectrum` on that record's run folder).
 
 ![Transistor loop against the model](plots/spectrum_compare.png)
 

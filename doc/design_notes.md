@@ -343,3 +343,22 @@ Attempts, each run at ff_cold with the four records:
 **CI run after the changes.** `.ci/run` with an empty HOME on a clean clone of 9a5e803, with no other simulation on the host, took 4,402 s of wall time and 27,922 s of CPU (the shell's own and its waited-for children's user plus system time) and ended SIGNOFF PASS for both configurations. The modulator's rows took 3,624 s and its planted faults 744 s; the core's rows 2,710 s and its faults 902 s, beside them. The loop with the extracted core took 1.07 to 1.15 s of CPU a clock, the `model` bench 639 to 690 s a corner and `model_agreement` 1,593 to 1,635 s. `dc_error` reads 0.78, 1.56 and 1.56% FS at tt, ss_cold and ff_hot and the worst mismatch sample 2.34% FS, against 0.78, 0.78 and 1.56% FS and 1.56% FS in the last CI run, which had the chain and the switch rail before the present ones and trtol 12; each difference is one bit of 256. `make spectrum`'s deck, outside CI, now uses the same trtol of 20.
 
 **Loop cost against the first release.** One DC level of `loop_dc` at tt with 16 counted clocks (241 clocks in all, `signoff sim signoff/gyrerail.toml loop_dc --corner tt --samples 0 --at counted=16 -j 1`, two runs on eight cores) took 303 s of ngspice's analysis time on a checkout of 65e0432, whose decks print no process CPU (elapsed time, about equal to CPU at that load), and 220 s of process CPU on this revision: 1.26 against 0.91 s a clock. The loop has not grown slower since the first release; the 0.47 s a clock quoted for it earlier was not reproduced on this host.
+
+## Integration settings of the spectrum deck
+
+**Spectrum read low by its settings.** `make spectrum`'s deck ran the loop benches' settings, Gear with trtol = 20, chgtol = 1e-15 and a 0.5 ns maximum step, which were checked only on the charge of a full-scale step (CI time, above). That check bounds a gain error, not an error that follows the signal, and 64 dB at -6 dBFS leaves about 0.02% of full scale rms for all the in-band noise and distortion. With those settings every ss_cold record carried HD2 and HD3 near -62 dBc, and the four records read 60.51 dB of SNDR. Every spectrum figure earlier in these notes (Transistor loop at ff, 1.98 V, -40 C) was read with those settings.
+
+Cost of the candidates: one record of the deck at ss_cold with 64 counted clocks (256 clocks in all, with the tone at 5 MHz, where the deck puts bin 5 of so short a record), run by hand with signoff's `.spiceinit`, eight at once on eight cores, took 0.40 s of process CPU a clock with the old settings, 0.51 s with a 100 ps step, 0.68, 0.73 and 0.88 s with Gear at the default trtol and 0.5 ns, 100 ps and 50 ps, and 0.54 and 0.82 s with the trapezoidal rule at the default trtol and 100 and 50 ps (chgtol = 1e-15 and KLU in each; 0.56 s with no options at all and 100 ps). The trapezoidal rule was taken, because it is the cheaper at each step.
+
+Full records at ss_cold, eight each, starting at 0 to 315 degrees in steps of 45 (trapezoidal rule, default trtol, chgtol = 1e-15, extracted core, the model and noise benches at ss_cold on the same circuits):
+
+| Maximum step | SQNR at 0 / 45 / 90 / 135 / 180 / 225 / 270 / 315 degrees (dB) | Pooled SQNR (dB) | SNDR with 24.9 uV (dB) | Noiseless model above the loop (dB) | CPU a clock (s) |
+|---|---|---|---|---|---|
+| 50 ps | 70.33 / 69.24 / 67.10 / 70.16 / 68.20 / 70.37 / 68.34 / 61.76 | 67.10 ± 1.53 | 66.02 | 0.94 | 0.84 to 0.90 |
+| 25 ps | 69.27 / 66.39 / 70.83 / 73.33 / 68.52 / 66.90 / 66.05 / 71.67 | 68.47 ± 0.83 | 67.05 | -0.43 | 1.50 to 1.55 |
+
+The ± is one standard error of the pooled figure from the spread of the records' in-band noise (`spectrum_compare.py` prints it). Halving the step from 50 to 25 ps raised the pooled figure by 1.37 dB, with 1.74 dB of standard error on that difference: eight records of 2,048 clocks, which each leave nine bins of noise in band, cannot show a move of a few tenths, and doing so would take about thirty times as many. Pooled in power, HD2 and HD3 (their bins ±1 with the floor under them) read -78.7 and -68.0 dBc at 50 ps and -75.2 and -70.7 dBc at 25 ps. The 25 ps records were run as the half-step corner while the deck held 50 ps; they are the same deck and settings that `make spectrum CORNER=ss_cold` now runs.
+
+**Step judged clock by clock.** A loop's decisions part within tens of clocks at any two steps, so the records above differ by chance as much as by the step. Three copies of the ss_cold deck at 0 degrees, stopped at 4.5 us (224 clocks after the release), saved o1 and o2 at 50, 25 and 12.5 ps (run by hand with signoff's `.spiceinit`), and were compared clock by clock with the 12.5 ps run up to their first differing decision. The 25 ps run made the same decisions for 81 clocks, with o1 within 0.065 mV, and the change of o1 over each clock off by 0.0033 mV rms, 0.0073% of the 45.3 mV that one full-scale DAC step moves o1. The 50 ps run made the same decisions for 40 clocks, with o1 within 0.385 mV and the change over each clock off by 0.0234 mV rms, 0.052% of the step. An error of 0.0073% of full scale rms is about 9.7 dB below the 0.022% that 64 dB leaves, so even if all of it fell in band it would move the SNDR by at most 0.45 dB, and by about 0.01 dB if it spread evenly to half the clock rate. At 50 ps the error could move the SNDR by several dB if it fell in band. The deck therefore runs at 25 ps, and its half-step corner, `ss_cold_half_step`, at 12.5 ps. Full records at 12.5 ps (about 2.8 s of CPU a clock in the copy above, some 6,000 s a record) have not been run; the clock-by-clock comparison stands in for them.
+
+**The four corners at 25 ps.** At 25 ps, with four records at 0, 90, 180 and 270 degrees at tt, ff_hot and ff, 1.98 V, -40 C (run as `make spectrum`'s bench, twelve at once on eight cores, 1.80 to 1.95 s of CPU a clock), the pooled SQNR reads 68.88 ± 1.05, 67.38 ± 0.79 and 67.89 ± 0.54 dB, and the SNDR 67.16, 65.92 and 66.77 dB with the noise bench's input noise; ss_cold reads 67.05 dB (the 25 ps records above). Every corner meets 64 dB and the loop's SQNR meets the project's 66 dB, so the circuit stays as it is. The model now reads 1.92, 2.15 and 1.80 dB above the loop at tt, ff_hot and ff_cold, and 0.43 dB below it at ss_cold, against 1.78 to 7.17 dB above with the old settings: most of the gap that those settings showed was theirs, and about 2 dB remains at three corners.
