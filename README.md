@@ -94,7 +94,7 @@ The core is 196 by 295 um (57,883 um²), drawn by `layout/core.py`. signoff's DR
 
 `make spectrum CORNER=X` runs, outside CI, the transistor loop with the extracted core for records of 2,048 counted clocks of a -6 dBFS tone at 156.25 kHz (bin 5, so that HD2 and HD3 fall in the band), one at each starting phase of `TONE_PHASES` (eight, 0 to 315 degrees in steps of 45, by default), after 64 reset clocks and 128 settling clocks (`make -j2 spectrum` runs the model and noise benches at the corner beside them). The deck integrates with the trapezoidal rule at ngspice's default truncation tolerance, chgtol = 1e-15 and a 25 ps maximum step. Halving that step at ss_cold moves the change of o1 over each clock by 0.0073% of a full-scale DAC step rms, under the 0.02% of full scale rms that 64 dB at -6 dBFS leaves for all in-band error (`doc/design_notes.md`, Integration settings of the spectrum deck); `make spectrum CORNER=ss_cold_half_step` runs the bench at half the step, about 6,000 s of CPU a record, and has not been run in full. It pools the tone and the in-band noise and distortion in power over the records, prints one standard error of the pooled figure from the records' spread, adds the input noise that the noise bench gives at the corner's own temperature, and holds the SNDR to the specification's 64 dB. It also runs the noiseless model built by the corner's model bench on the same records, and holds the loop's own SQNR to 66 dB and the model to at most 1.5 dB above the loop, bars of the project's own. The transistors are silent in transient, so the records hold no device noise.
 
-These are the runs of `make spectrum`'s bench on this revision's circuits (extracted core; the model and noise benches at each corner on the same circuits), eight records at ss_cold and four, at 0, 90, 180 and 270 degrees, at the other corners:
+These are the runs of `make spectrum`'s bench on the circuits of commit 02f42b2, which are those of 6c89ad8 (extracted core; the model and noise benches at each corner on the same circuits), eight records at ss_cold and four, at 0, 90, 180 and 270 degrees, at the other corners:
 
 | Corner | Records, SQNR in order of starting phase (dB) | Pooled SQNR (dB) | Input noise (uV rms) | SNDR (dB) | Noiseless model, same records (dB) |
 |---|---|---|---|---|---|

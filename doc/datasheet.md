@@ -143,7 +143,7 @@ The `model` bench at each corner also prints the parameters that it took from it
 
 `make spectrum CORNER=X` runs the transistor loop with the extracted core for records of 2,048 counted clocks of a -6 dBFS tone at 156.25 kHz, so that HD2 and HD3 fall in the band, each starting at its own phase of the tone. The tone and the in-band noise and distortion are pooled in power over the records, and the input noise of the noise bench at the corner's own temperature is added as power. The noiseless model of the corner's model bench runs the same records. The deck integrates with the trapezoidal rule, chgtol = 1e-15 and a 25 ps maximum step; halving the step at ss_cold moves the change of o1 over each clock by 0.0073% of a full-scale DAC step rms. The transistors are silent in transient, so the records hold no device noise.
 
-From `make spectrum`'s bench on this revision's circuits (extracted core; model and noise benches from the same circuits at each corner), eight records at ss_cold (0 to 315 degrees in steps of 45) and four at the other corners (0, 90, 180 and 270 degrees); ± is one standard error from the records' spread:
+From `make spectrum`'s bench on the circuits of commit 02f42b2, which are those of 6c89ad8 (extracted core; model and noise benches from the same circuits at each corner), eight records at ss_cold (0 to 315 degrees in steps of 45) and four at the other corners (0, 90, 180 and 270 degrees); ± is one standard error from the records' spread:
 
 | Corner | Records, SQNR in order of starting phase (dB) | Pooled SQNR (dB) | Input noise (uV rms) | SNDR (dB) | Noiseless model, same records (dB) |
 |---|---|---|---|---|---|
